@@ -1,0 +1,25 @@
+.subckt pretrimo_core VIN VSS VREF FB FBIN VOUT CAL EQ LCLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP
+
+* FIRST STAGE
+Xbias VIN VSS NBIAS bias
+Xamp VIN VSS INP VREF O1 D1 NBIAS error_amp
+Xdac VIN VSS NBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 D1 O1 trim_dac
+
+* CALIBRATION
+Xsw VIN VSS CAL EQ O1 G D1 FBIN VREF INP cal_switches
+Xlatch VIN VSS LCLK O1 D1 CMP latch
+
+* OUTPUT STAGE
+Xpass VIN G VOUT pass_device
+Xmiller G VOUT miller
+Xdiv VOUT FB VSS divider
+Xcap VOUT VSS output_cap
+
+* ROUTING BETWEEN BLOCKS
+Cw_g G VSS 20f
+Cw_o1 O1 VSS 10f
+Cw_d1 D1 VSS 10f
+Cw_fb FB VSS 5f
+Cw_nbias NBIAS VSS 10f
+
+.ends pretrimo_core
