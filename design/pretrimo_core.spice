@@ -1,3 +1,13 @@
+.include bias.spice
+.include error_amp.spice
+.include trim_dac.spice
+.include cal_switches.spice
+.include latch.spice
+.include miller.spice
+.include pass_device.spice
+.include divider.spice
+.include output_cap.spice
+
 .subckt pretrimo_core VIN VSS VREF FB FBIN VOUT CAL EQ LCLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP
 
 * FIRST STAGE

@@ -1,0 +1,32 @@
+.control
+save v(vout) v(vin) i(vin) i(vsense) v(rstsrc) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+run
+
+* SETTLED OUTPUT
+meas tran vout_avg avg v(vout) from=70u to=80u
+meas tran iin_avg avg i(vin) from=70u to=80u
+meas tran iload_avg avg i(vsense) from=70u to=80u
+let vout_error_pct = abs(vout_avg - 1.2) / 1.2 * 100
+let ground_current_ua = (-iin_avg - iload_avg) * 1e6
+
+* START-UP FROM THE 1.7 V CROSSING
+meas tran t_reset when v(rstsrc)=0.8 rise=1
+let outside = abs(v(vout) - 1.2) gt 0.012
+let startup_us = (vecmax(time * outside) - t_reset) * 1e6
+
+* LOWEST OUTPUT DURING CALIBRATION
+let t_cal_end = t_reset + 13u
+meas tran vout_min_v min v(vout) from=$&t_reset to=$&t_cal_end
+
+* FINAL CODE
+let last = length(time) - 1
+let half = v(vin)[last] / 2
+let trim_code = 32 * (v(xdut.trim5)[last] gt half) + 16 * (v(xdut.trim4)[last] gt half) + 8 * (v(xdut.trim3)[last] gt half)
+let trim_code = trim_code + 4 * (v(xdut.trim2)[last] gt half) + 2 * (v(xdut.trim1)[last] gt half) + (v(xdut.trim0)[last] gt half)
+let trim_margin_codes = trim_code
+if 63 - trim_code < trim_code
+  let trim_margin_codes = 63 - trim_code
+end
+
+print vout_error_pct startup_us trim_code trim_margin_codes ground_current_ua vout_min_v
+.endc

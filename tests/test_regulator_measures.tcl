@@ -1,0 +1,61 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+
+# Runs a case deck through ngspice and returns its figures as a dict.
+proc figures {name} {
+    set deck [file join $::cases regulator_$name.sp]
+    if {[catch {exec ngspice -b $deck 2>@1} log]} {
+        # ngspice exits non-zero on some errors; the log is still read
+    }
+    set result [dict create log $log]
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> key value]} {
+            dict set result $key $value
+        }
+    }
+    return $result
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# OVERSHOOT: code 41, last excursion above the band
+set over [figures overshoot]
+test overshoot-error {} {near [dict get $over vout_error_pct] 0.25 0.001} 1
+test overshoot-startup {last exit from 1.212 V at 34.617 us, reset at 18.891 us} {
+    near [dict get $over startup_us] 15.726 0.03
+} 1
+test overshoot-code {} {dict get $over trim_code} 4.100000e+01
+test overshoot-margin {the upper stop is nearer} {dict get $over trim_margin_codes} 2.200000e+01
+test overshoot-ground {} {near [dict get $over ground_current_ua] 25.0 0.1} 1
+test overshoot-min {} {near [dict get $over vout_min_v] -0.05 0.001} 1
+
+# LATE DIP: code 13, rises into the band, leaves it again at 50 us
+set dip [figures late_dip]
+test dip-error {} {near [dict get $dip vout_error_pct] 0.4167 0.001} 1
+test dip-startup {the later exit counts, not the first entry at 31.69 us} {
+    near [dict get $dip startup_us] 31.969 0.03
+} 1
+test dip-code {} {dict get $dip trim_code} 1.300000e+01
+test dip-margin {the lower stop is nearer} {dict get $dip trim_margin_codes} 1.300000e+01
+test dip-ground {} {near [dict get $dip ground_current_ua] 30.0 0.1} 1
+test dip-min {} {near [dict get $dip vout_min_v] -0.02 0.001} 1
+
+# MISSING INPUTS MUST NOT GIVE FIGURES
+set nocode [figures no_code]
+test no-code {trim nets missing} {
+    list [dict exists $nocode trim_code] [dict exists $nocode trim_margin_codes] \
+        [string match *Error* [dict get $nocode log]]
+} {0 0 1}
+set noreset [figures no_reset]
+test no-reset {reset never released} {
+    list [dict exists $noreset startup_us] [string match *failed* [dict get $noreset log]]
+} {0 1}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
