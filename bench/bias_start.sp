@@ -1,0 +1,38 @@
+Bias start-up on a supply ramp
+.include ../design/bias.spice
+
+.param tramp=1u
+.param tstop={1.2*tramp + 20u}
+
+* SUPPLY
+Vin vin 0 pwl(0 0 {tramp} {vdd})
+
+Xbias vin 0 nbias bias
+
+* NBIAS LOADS
+* The error_amp tail and one reference-sized mirror, each into a pfet diode, and the 63
+* trim_dac sinks of three W=0.42 L=13 devices in series. The sense unit is the reference
+* device's own size, so its current is the bias current.
+Xtail dtail nbias 0 0 sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xtail_load dtail dtail vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Vsense dsense dunit 0
+Xunit dunit nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xunit_load dsense dsense vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdac0 dac0 nbias 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=63
+Xdac1 dac1 nbias dac0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=63
+Xdac2 vin nbias dac1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=63
+Cw_nbias nbias 0 30f
+
+.tran {tramp/500} {tstop}
+
+.control
+save i(vsense) i(vin)
+run
+let tsample = 0.999 * time[length(time) - 1]
+meas tran ibias find i(vsense) at=$&tsample
+meas tran isupply find i(vin) at=$&tsample
+let ibias_ua = ibias * 1e6
+let isupply_ua = -isupply * 1e6
+print ibias_ua isupply_ua
+.endc
+.end
