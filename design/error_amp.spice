@@ -2,15 +2,17 @@
 
 * INPUT PAIR
 * L=4 because the lvt Early voltage stops rising beyond it, and W/L=7 puts 10 uA at
-* V_TE near 65 mV. Each side is two halves for a common-centroid layout.
-XM1A D1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ half of M1, W1L1 112 um2
+* V_TE near 65 mV. That makes W1L1 112 um2, twice the area-optimal 58 um2, so the mirror
+* needs less than its optimal 75 um2. Each side is two halves for a common-centroid layout.
+XM1A D1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ half of M1, W/L 7 for V_TE 65 mV at 10 uA
 XM1B D1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ half of M1
 XM2A O1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ half of M2, matches M1
 XM2B O1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ half of M2
 
 * MIRROR
-* Near weak inversion (V_TE3 about 70 mV) to keep Vsg low, since pfet_01v8 has |Vt| near 1 V.
-XM3A D1 D1 VIN VIN sky130_fd_pr__pfet_01v8 w=35 l=1 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ half of M3, W3L3 68 um2 from the offset fit
+* Close to weak inversion (V_TE3 about 62 mV) with L=1 to keep Vsg low, because pfet_01v8
+* has |Vt| near 1 V. Longer L gains output resistance but costs D1 headroom at ss, -40 C.
+XM3A D1 D1 VIN VIN sky130_fd_pr__pfet_01v8 w=35 l=1 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ half of M3, W3L3 70 um2 for 1.4 mV sigma with the pair
 XM3B D1 D1 VIN VIN sky130_fd_pr__pfet_01v8 w=35 l=1 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ half of M3
 XM4A O1 D1 VIN VIN sky130_fd_pr__pfet_01v8 w=35 l=1 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ half of M4, matches M3
 XM4B O1 D1 VIN VIN sky130_fd_pr__pfet_01v8 w=35 l=1 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ half of M4

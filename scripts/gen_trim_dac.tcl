@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Types out design/trim_dac.spice: tclsh scripts/gen_trim_dac.tcl > design/trim_dac.spice
 
 # UNIT SINK
 # Three nfet_01v8 of W=0.42 L=13 in series give about 40 nA from the 2 uA NBIAS diode
@@ -24,13 +23,13 @@ for {set bit 5} {$bit >= 0} {incr bit -1} {
     puts ""
     puts "* BIT $bit"
     puts [mos XMI${bit}N TRIM${bit}_N TRIM${bit} VSS VSS nfet_01v8 0.42 0.15 {$ minimum inverter}]
-    puts [mos XMI${bit}P TRIM${bit}_N TRIM${bit} VIN VIN pfet_01v8 0.84 0.15 {$ twice n for a centred threshold}]
+    puts [mos XMI${bit}P TRIM${bit}_N TRIM${bit} VIN VIN pfet_01v8 0.84 0.15 {$ small, the code changes at most once a microsecond}]
     puts [mos XMB${bit}N TRIM${bit}_P TRIM${bit}_N VSS VSS nfet_01v8 0.42 0.15 {$ minimum inverter}]
-    puts [mos XMB${bit}P TRIM${bit}_P TRIM${bit}_N VIN VIN pfet_01v8 0.84 0.15 {$ twice n for a centred threshold}]
+    puts [mos XMB${bit}P TRIM${bit}_P TRIM${bit}_N VIN VIN pfet_01v8 0.84 0.15 {$ small, the code changes at most once a microsecond}]
 
-    # Long switches keep the off leakage at ff, 85 C far below one unit current.
-    puts [mos XMS${bit}D D1 TRIM${bit}_N SINK${bit} VSS nfet_01v8 0.42 0.5 {$ steers group to D1 when TRIMk is low}]
-    puts [mos XMS${bit}O O1 TRIM${bit}_P SINK${bit} VSS nfet_01v8 0.42 0.5 {$ steers group to O1 when TRIMk is high}]
+    # The off switch sits at Vgs below -0.5 V, so it leaks about 1 pA at ff, 85 C.
+    puts [mos XMS${bit}D D1 TRIM${bit}_N SINK${bit} VSS nfet_01v8 0.42 0.5 {$ small, a group carries 1.3 uA at most}]
+    puts [mos XMS${bit}O O1 TRIM${bit}_P SINK${bit} VSS nfet_01v8 0.42 0.5 {$ matches the D1 switch}]
 
     set units [expr {1 << $bit}]
     for {set unit 0} {$unit < $units} {incr unit} {

@@ -1,14 +1,4 @@
 #!/usr/bin/env tclsh
-# Fits Pelgrom coefficients to the pair mismatch bench and sizes the error amplifier
-# pair and mirror for the area-optimal split of offset variance.
-#
-#   tclsh scripts/mismatch_fit.tcl ?-results FILE? ?-vte1 MV? ?-vte3 MV? ?-ratio R?
-#                                  ?-sigma MV? ?-area1 UM2 -area3 UM2? ?-seed N?
-#
-# Without -results it runs bench/pair_mismatch.sp at tt_mm in build/mismatch/ and
-# writes build/mismatch/pairs.txt. A results file has one pair a line:
-#   TYPE WL_UM2 VTE_MV OFFSET_MV      (TYPE nfet or pfet, # starts a comment)
-
 namespace eval fit {}
 
 # SPICE NUMBERS
@@ -24,6 +14,7 @@ proc fit::spice_number {text} {
 }
 
 # RESULTS FILE
+# One pair a line, "TYPE WL_UM2 VTE_MV OFFSET_MV" with TYPE nfet or pfet, # for comments.
 # Returns a dict keyed by {type wl vte}, each holding the list of offsets in mV.
 proc fit::read_pairs {path} {
     if {![file readable $path]} {
@@ -145,6 +136,7 @@ proc fit::sigma_at {a_coef b_coef w1l1 w3l3} {
 }
 
 # BENCH RUN
+# Runs bench/pair_mismatch.sp at tt_mm in build/mismatch/ and writes pairs.txt there.
 proc fit::run_bench {root seed} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
@@ -246,13 +238,13 @@ proc fit::run_bench {root seed} {
 
 # MAIN
 proc fit::main {argv} {
-    set options [dict create -results "" -vte1 64.5 -vte3 61.6 -ratio 1.13 -sigma 1.5 -area1 "" -area3 "" -seed 1]
+    set options [dict create -results "" -vte1 64.5 -vte3 61.6 -ratio 1.13 -sigma 1.5 -area1 112 -area3 70 -seed 1]
     if {[llength $argv] % 2} {
         error "options come in pairs: $argv"
     }
     foreach {name value} $argv {
         if {![dict exists $options $name]} {
-            error "unknown option $name"
+            error "unknown option $name, known: [dict keys $options]"
         }
         dict set options $name $value
     }
