@@ -1,0 +1,46 @@
+Design review
+=============
+
+The plan was read before any circuit was drawn by reviewers who had taken no part in it and saw only the specification and the plan. They worked concrete cases through it and reported faults they could show. Each fault below is fixed in the plan or left with a reason, and each names the run that covers it. The recorded runs are at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - Closing the loop must slew Cc by 1.2 V plus Vsg of the pass device (about 2.1 V) on the tail current alone, since M1 is off while FB is low. A weak-inversion pair with a 10 uA tail and 60 pF takes about 20 us at ss, 1.7 V, -40 C, so start-up reaches about 36 us against 30 us.
+     - fails startup_time
+     - The pair runs at V_TE1 of 60 to 70 mV with a 20 uA tail at the same gm1, which doubles the slew rate. RST_N rises as VIN crosses 1.7 V and runs last 80 us. A BOOST phase that doubles the tail after CAL falls is held in reserve.
+     - regulator bench at ss, 1 mA (row startup_time)
+   * - R2
+     - An ideal current sink on VOUT during calibration, with the pass device off, drives the unpowered output to about -42 V at 1 mA, so every regulator figure is meaningless.
+     - the main bench judges nothing
+     - Benches that start from power-up load VOUT with a resistor of 1.2 V / iload. Current steps appear only in benches that start in run state.
+     - regulator bench prints vout_min_v, the lowest VOUT during calibration
+   * - R3
+     - At ff, 85 C, 50 uA the output pole is near 425 kHz rather than 600 kHz, f_u at the top of a wide window reaches 512 kHz, and Rz equal to 1/gm at typical falls below 1/gm there, so the zero moves to the right half plane. Phase margin about 44 degrees.
+     - fails phase_margin
+     - f_u is placed at 300 to 330 kHz at typical, the bias is a weak-inversion constant-gm beta multiplier, and Rz is drawn at two to three times 1/gm of the pass device at 50 uA.
+     - loop bench at ff, 50 uA (row phase_margin)
+   * - R4
+     - With a strong-inversion bias, f_u falls to about 200 kHz at ss, -40 C and the loop gain at 10 kHz to 25.9 dB against 26 dB.
+     - fails psrr_10k
+     - The weak-inversion constant-gm bias of R3 holds f_u, and with it the loop gain at 10 kHz.
+     - psrr bench at ss, 1 mA (row psrr_10k)
+   * - R5
+     - At 50 uA, ff, 1.95 V, 85 C the pass gate sits near VIN minus the pass threshold. With the mirror at V_TE3 of 0.15 V its output device leaves saturation, and the pair must unbalance by 20 to 33 mV, which the trim at O1 = D1 does not remove.
+     - fails regulation at 50 uA
+     - Vsg of the pass device at 50 uA, ff, 85 C must exceed the mirror overdrive by 0.15 V, V_TE3 is held at 0.12 V or less, and the pass length is chosen with its threshold in mind.
+     - regulator bench at ff, 50 uA (row regulation)
+   * - R6
+     - Without a clock CAL stays high and VOUT stays at 0 V. A reset released at VIN = 1.0 V decides the MSB while D1 is below the pair's source.
+     - lesser, no row fails
+     - The regulator stays off without a clock, and the datasheet will say so. Benches release RST_N as VIN crosses 1.7 V. A watchdog that closes the loop at code 32 is later work.
+     - runs with no clock and with RST_N at VIN = 1.2 V at ss, not yet made
+
+The reviewers also recomputed and found sound the feedback sign, the trim polarity with its keep-on-CMP rule, the SR latch holding CMP across the StrongARM reset, the integration of half an LSB on O1 in 0.5 us, the DAC unit, the trim range at -40 C, the pair's headroom at ss cold, charge sharing when CAL falls, the undershoot, the VOUT error budget, the phase margin at 2 mA and the CPU time of CI.
