@@ -1,5 +1,5 @@
 .control
-save v(vout) v(vin) i(vin) i(vsense) v(rstsrc) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+save v(vout) v(vin) i(vin) i(vsense) v(rstsrc) v(xdut.cal) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 run
 
 * SETTLED OUTPUT
@@ -14,13 +14,18 @@ meas tran t_reset when v(rstsrc)=0.8 rise=1
 let outside = abs(v(vout) - 1.2) gt 0.012
 let startup_us = (vecmax(time * outside) - t_reset) * 1e6
 
+* END OF CALIBRATION
+* A logic that failed to load leaves CAL low and the loop closed at code 0, which still
+* regulates. CAL must fall once after reset, else this measure fails and voids the run.
+let last = length(time) - 1
+let half = v(vin)[last] / 2
+meas tran t_cal_end when v(xdut.cal)=$&half fall=1 from=$&t_reset
+let calibration_us = (t_cal_end - t_reset) * 1e6
+
 * LOWEST OUTPUT DURING CALIBRATION
-let t_cal_end = t_reset + 13u
 meas tran vout_min_v min v(vout) from=$&t_reset to=$&t_cal_end
 
 * FINAL CODE
-let last = length(time) - 1
-let half = v(vin)[last] / 2
 let trim_code = 32 * (v(xdut.trim5)[last] gt half) + 16 * (v(xdut.trim4)[last] gt half) + 8 * (v(xdut.trim3)[last] gt half)
 let trim_code = trim_code + 4 * (v(xdut.trim2)[last] gt half) + 2 * (v(xdut.trim1)[last] gt half) + (v(xdut.trim0)[last] gt half)
 let trim_margin_codes = trim_code
@@ -28,5 +33,5 @@ if 63 - trim_code < trim_code
   let trim_margin_codes = 63 - trim_code
 end
 
-print vout_error_pct startup_us trim_code trim_margin_codes ground_current_ua vout_min_v
+print calibration_us vout_error_pct startup_us trim_code trim_margin_codes ground_current_ua vout_min_v
 .endc

@@ -44,3 +44,34 @@ The plan was read before any circuit was drawn by reviewers who had taken no par
      - runs with no clock and with RST_N at VIN = 1.2 V at ss, not yet made
 
 The reviewers also recomputed and found sound the feedback sign, the trim polarity with its keep-on-CMP rule, the SR latch holding CMP across the StrongARM reset, the integration of half an LSB on O1 in 0.5 us, the DAC unit, the trim range at -40 C, the pair's headroom at ss cold, charge sharing when CAL falls, the undershoot, the VOUT error budget, the phase margin at 2 mA and the CPU time of CI.
+
+Recorded runs
+-------------
+
+Each of these was run once on the schematic (every block as first-cut transistors, estimated wire loads) with ``signoff sim signoff/pretrimo.toml BENCH --corner CORNER``, one run and no mismatch samples. None of these corners is closed yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Review item
+     - Run
+     - Printed
+     - Row
+   * - R1
+     - regulator, ss (1.7 V, -40 C), iload = 1 mA
+     - startup_us = 25.5, vout_error_pct = 0.095, trim_code = 31, vout_min_v = -0.009
+     - startup_time met (at most 30 us), 4.5 us of margin
+   * - R3
+     - loop, ff (1.95 V, 85 C), iload = 50 uA
+     - phase_margin_deg = 62.1, gain_margin_db = 41.5, unity_gain_khz = 303
+     - phase_margin met (at least 45 degrees)
+   * - R4
+     - psrr, ss (1.7 V, -40 C), 1 mA
+     - psrr_10k_db = 27.9, psrr_1m_db = 2.2
+     - psrr_10k met (at least 26 dB); the stretch row psrr_1m is missed
+   * - R5
+     - regulator, ff (1.95 V, 85 C), iload = 50 uA
+     - vout_error_pct = 0.34, startup_us = 16.1, trim_code = 31
+     - regulation met (at most 1 %)
+
+R1 keeps 4.5 us of margin on the schematic, above the 3 us that would call for the BOOST phase, and it must be run again once the core is extracted.

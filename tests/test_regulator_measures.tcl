@@ -26,6 +26,7 @@ proc near {value expected tolerance} {
 # OVERSHOOT: code 41, last excursion above the band
 set over [figures overshoot]
 test overshoot-error {} {near [dict get $over vout_error_pct] 0.25 0.001} 1
+test overshoot-calibration {CAL falls 13.5 us after reset} {near [dict get $over calibration_us] 13.5 0.03} 1
 test overshoot-startup {last exit from 1.212 V at 34.617 us, reset at 18.891 us} {
     near [dict get $over startup_us] 15.726 0.03
 } 1
@@ -55,6 +56,11 @@ set noreset [figures no_reset]
 test no-reset {reset never released} {
     list [dict exists $noreset startup_us] [string match *failed* [dict get $noreset log]]
 } {0 1}
+
+set nocal [figures no_calibration]
+test no-calibration {CAL never falls, as when the logic fails to load} {
+    list [dict exists $nocal vout_error_pct] [dict exists $nocal trim_code] [dict exists $nocal startup_us]
+} {0 0 0}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -7,6 +7,7 @@ Regulator measures on a known waveform: code 13, settles from below, dips out of
 .subckt pretrimo VIN VSS VREF CLK RST_N VOUT
 Vdrop VIN VOUT pwl(0 0 18u 1.62 20u 1.82 30u 0.65 32u 0.605 50u 0.605 50.5u 0.63 51u 0.605 80u 0.605)
 Iground VIN VSS 30u
+Vcal cal VSS pwl(0 {vdd} {tcross+13.5u} {vdd} {tcross+13.505u} 0)
 Vtrim5 trim5 VSS 0
 Vtrim4 trim4 VSS 0
 Vtrim3 trim3 VSS {vdd}

@@ -7,6 +7,7 @@ Regulator measures on a known waveform: code 41, settles from above
 .subckt pretrimo VIN VSS VREF CLK RST_N VOUT
 Vdrop VIN VOUT pwl(0 0 18u 1.62 20u 1.85 33u 0.55 35u 0.597 80u 0.597)
 Iground VIN VSS 25u
+Vcal cal VSS pwl(0 {vdd} {tcross+13.5u} {vdd} {tcross+13.505u} 0)
 Vtrim5 trim5 VSS {vdd}
 Vtrim4 trim4 VSS 0
 Vtrim3 trim3 VSS {vdd}
