@@ -10,4 +10,4 @@ The nfets of the O1-G gate, the mux and the equalizer are now nfet_01v8_lvt, and
 | INP mux | 1.3 k | 32 k | 0.41 k |
 | equalizer | 5.8 k | 113 k | 0.57 k |
 
-The ss values still leave the O1-G pole near 20 MHz with a few hundred fF on O1, the mux pole near 12 MHz with the pair's gate, and the equalizer time constant under 40 ns against a 0.5 us phase. Runs: /tmp/helperB/sw/sw_tb.cir, sw_ss.cir and sw_ff.cir.
+The ss values still leave the O1-G pole near 20 MHz with a few hundred fF on O1, the mux pole near 12 MHz with the pair's gate, and the equalizer time constant under 40 ns against a 0.5 us phase. Runs: scratch decks of the switches alone at tt, ss and ff, plain ngspice, not kept.
