@@ -3,7 +3,9 @@ Pretrimo power-up, calibration and regulation
 
 .param iload=1m
 .param tramp=20u
-.param tcross={tramp*1.7/vdd}
+.param vreset=1.7
+.param tcross={tramp*vreset/vdd}
+.param clock_high={vdd}
 
 * SUPPLY AND REFERENCE
 Vin vin 0 pwl(0 0 {tramp} {vdd})
@@ -12,8 +14,9 @@ Rref refsrc vref 10k
 Cref vref 0 2p
 
 * CLOCK AND RESET
-* RST_N rises as VIN crosses 1.7 V, which is the ramp's end at the 1.7 V corner.
-Vclk clksrc 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+* RST_N rises as VIN crosses vreset (1.7 V, the ramp's end at the 1.7 V corner).
+* vreset and clock_high are changed only for the recorded runs of a late reset and no clock.
+Vclk clksrc 0 pulse(0 {clock_high} 0.5u 5n 5n 495n 1u)
 Rclk clksrc clk 100
 Vrst rstsrc 0 pwl(0 0 {tcross} 0 {tcross+5n} {vdd})
 Rrst rstsrc rst_n 100

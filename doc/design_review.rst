@@ -41,14 +41,14 @@ The plan was read before any circuit was drawn by reviewers who had taken no par
      - Without a clock CAL stays high and VOUT stays at 0 V. A reset released at VIN = 1.0 V decides the MSB while D1 is below the pair's source.
      - lesser, no row fails
      - The regulator stays off without a clock, and the datasheet will say so. Benches release RST_N as VIN crosses 1.7 V. A watchdog that closes the loop at code 32 is later work.
-     - runs with no clock and with RST_N at VIN = 1.2 V at ss, not yet made
+     - regulator at ss, 1 mA, with no clock and with RST_N at VIN = 1.2 V (recorded below, outside CI)
 
 The reviewers also recomputed and found sound the feedback sign, the trim polarity with its keep-on-CMP rule, the SR latch holding CMP across the StrongARM reset, the integration of half an LSB on O1 in 0.5 us, the DAC unit, the trim range at -40 C, the pair's headroom at ss cold, charge sharing when CAL falls, the undershoot, the VOUT error budget, the phase margin at 2 mA and the CPU time of CI.
 
 Recorded runs
 -------------
 
-Each of these was run once on the schematic (every block as first-cut transistors, estimated wire loads) with ``signoff sim signoff/pretrimo.toml BENCH --corner CORNER``, one run and no mismatch samples. None of these corners is closed yet.
+Each of these was run once on the schematic (every block as first-cut transistors, estimated wire loads) with ``signoff sim signoff/pretrimo.toml BENCH --corner CORNER``, one run and no mismatch samples. The two R6 runs set the regulator bench's parameters ``clock_high=0`` and ``vreset=1.2``. None of these corners is closed yet.
 
 .. list-table::
    :header-rows: 1
@@ -68,10 +68,18 @@ Each of these was run once on the schematic (every block as first-cut transistor
    * - R4
      - psrr, ss (1.7 V, -40 C), 1 mA
      - psrr_10k_db = 27.9, psrr_1m_db = 2.2
-     - psrr_10k met (at least 26 dB); the stretch row psrr_1m is missed
+     - psrr_10k met (at least 26 dB), the stretch row psrr_1m missed
    * - R5
      - regulator, ff (1.95 V, 85 C), iload = 50 uA
      - vout_error_pct = 0.34, startup_us = 16.1, trim_code = 31
      - regulation met (at most 1 %)
+   * - R6
+     - regulator, ss, 1 mA, clock held low
+     - VOUT averages 1 uV from 70 to 80 us. CAL never falls, so the bench voids the run and prints no figure
+     - none, the regulator stays off as stated
+   * - R6
+     - regulator, ss, 1 mA, RST_N at VIN = 1.2 V
+     - trim_code = 48 (31 with RST_N at 1.7 V), vout_error_pct = 0.77, calibration_us = 12.4
+     - regulation met, with 9 mV of error where the normal reset leaves 1 mV
 
 R1 keeps 4.5 us of margin on the schematic, above the 3 us that would call for the BOOST phase, and it must be run again once the core is extracted.
