@@ -28,13 +28,5 @@ Xdut vin 0 vref fb fb vout cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp p
 
 .nodeset v(vout)=1.2
 
-.control
-save v(vout)
-op
-print v(vout)
-ac dec 50 100 10meg
-let rejection_db = -db(v(vout))
-meas ac psrr_10k_db find rejection_db at=10k
-meas ac psrr_1m_db find rejection_db at=1meg
-.endc
+.include psrr_measures.inc
 .end

@@ -51,7 +51,7 @@ The first cut misses some budget lines of the plan that no row states. The first
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), with ngspice 45 built with d_cosim, Icarus Verilog 13, Tcl 8.6 and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
 ```
-apt-get install -y make tcl tcllib
+apt-get install -y make tcl
 make check
 ```
 
