@@ -29,14 +29,5 @@ Xdut vin 0 vref fb fb vout cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp p
 
 .nodeset v(vout)=1.2
 
-.control
-save v(vout)
-tran 10n 90u
-meas tran vout_before find v(vout) at=20u
-meas tran vout_low min v(vout) from=20u to=55u
-meas tran vout_high max v(vout) from=55u to=90u
-let undershoot_mv = (vout_before - vout_low) * 1e3
-let overshoot_mv = (vout_high - vout_before) * 1e3
-print undershoot_mv overshoot_mv
-.endc
+.include load_step_measures.inc
 .end

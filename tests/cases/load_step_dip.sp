@@ -1,0 +1,15 @@
+Load step measures on a known waveform: 85 mV dip after the step, 37 mV rise after the release
+.param vdd=1.8
+
+* OUTPUT WAVEFORM
+* The 200 mV dip at 7 us comes before the step and must not count.
+.subckt pretrimo_core VIN VSS VREF FB FBIN VOUT CAL EQ LCLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP
+Vout VOUT VSS pwl(0 1.2 5u 1.2 7u 1.0 12u 1.203 20u 1.203 24u 1.118 35u 1.198 55u 1.201 60u 1.240 75u 1.203 90u 1.203)
+.ends pretrimo_core
+
+Vin vin 0 {vdd}
+Iload vout 0 pwl(0 0.1m 20u 0.1m 25u 1m 55u 1m 60u 0.1m)
+Xdut vin 0 vref fb fb vout cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp pretrimo_core
+
+.include ../../bench/load_step_measures.inc
+.end

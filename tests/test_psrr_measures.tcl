@@ -1,0 +1,66 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+
+# Runs a case deck through ngspice and returns its figures as a dict.
+proc figures {name} {
+    set deck [file join $::cases psrr_$name.sp]
+    if {[catch {exec ngspice -b $deck 2>@1} log]} {
+        # ngspice exits non-zero on some errors; the log is still read
+    }
+    set result [dict create log $log]
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} [string trim $line] -> key value]} {
+            dict set result $key $value
+        }
+    }
+    return $result
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# CLOSED FORM
+# Rtop 19k from VIN to VOUT, Rbottom 1k to VSS, with Cout across Rbottom or Cfeed across Rtop.
+set pi [expr {acos(-1)}]
+
+proc lowpass_db {f} {
+    set x [expr {2 * $::pi * $f * 1.5e-9 * 19e3 * 1e3 / 20e3}]
+    expr {20 * log10(20) + 10 * log10(1 + $x ** 2)}
+}
+
+proc feedthrough_db {f} {
+    set x [expr {2 * $::pi * $f * 19e3 * 100e-12}]
+    set numerator [expr {1e3 * hypot(1, $x)}]
+    set denominator [expr {hypot(20e3, 1e3 * $x)}]
+    expr {20 * log10($denominator / $numerator)}
+}
+
+# LOWPASS: more rejection at 1 MHz
+set lowpass [figures lowpass]
+test lowpass-10k {} {near [dict get $lowpass psrr_10k_db] [lowpass_db 10e3] 0.001} 1
+test lowpass-1m {} {near [dict get $lowpass psrr_1m_db] [lowpass_db 1e6] 0.001} 1
+
+# FEEDTHROUGH: less rejection at 1 MHz
+set feedthrough [figures feedthrough]
+test feedthrough-10k {} {near [dict get $feedthrough psrr_10k_db] [feedthrough_db 10e3] 0.001} 1
+test feedthrough-1m {} {near [dict get $feedthrough psrr_1m_db] [feedthrough_db 1e6] 0.001} 1
+
+# MISSING INPUTS MUST NOT GIVE FIGURES
+set nostimulus [figures no_stimulus]
+test no-stimulus {no AC on VIN, so VOUT is zero} {
+    list [dict exists $nostimulus psrr_10k_db] [dict exists $nostimulus psrr_1m_db] \
+        [string match *failed* [dict get $nostimulus log]]
+} {0 0 1}
+set nooutput [figures no_output]
+test no-output {VOUT missing} {
+    list [dict exists $nooutput psrr_10k_db] [dict exists $nooutput psrr_1m_db] \
+        [string match *failed* [dict get $nooutput log]]
+} {0 0 1}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
