@@ -1,27 +1,4 @@
-package require tcltest
-namespace import ::tcltest::*
-
-set here [file dirname [file normalize [info script]]]
-set cases [file join $here cases]
-
-# Runs a case deck through ngspice and returns its figures as a dict.
-proc figures {name} {
-    set deck [file join $::cases loop_$name.sp]
-    if {[catch {exec ngspice -b $deck 2>@1} log]} {
-        # ngspice exits non-zero on some errors; the log is still read
-    }
-    set result [dict create log $log]
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+)\s+=\s+(\S+)} [string trim $line] -> key value]} {
-            dict set result $key $value
-        }
-    }
-    return $result
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
+source [file join [file dirname [info script]] figures.tcl]
 
 # CLOSED FORM
 # T(f) = gain / prod(1 + j f/fp), the same RC values as the case decks.
@@ -79,7 +56,7 @@ proc expected {gain poles} {
 }
 
 # THREE POLES: phase crosses -180 deg near 5.8 MHz
-set three [figures three_poles]
+set three [figures loop three_poles]
 lassign [expected [expr {1000 * $divide}] [list $f1 $f2 $f3]] unity margin gain_margin
 test three-unity {f_u within 0.1%} {
     near [dict get $three unity_gain_khz] [expr {$unity / 1e3}] [expr {$unity / 1e6}]
@@ -88,7 +65,7 @@ test three-phase-margin {} {near [dict get $three phase_margin_deg] $margin 0.05
 test three-gain-margin {gain at the -180 deg crossing} {near [dict get $three gain_margin_db] $gain_margin 0.01} 1
 
 # TWO POLES: phase stays above -180 deg, so the margin is the attenuation at 1 GHz
-set two [figures two_poles]
+set two [figures loop two_poles]
 lassign [expected [expr {1000 * $divide}] [list $f1 $f3]] unity margin gain_margin
 test two-unity {} {
     near [dict get $two unity_gain_khz] [expr {$unity / 1e3}] [expr {$unity / 1e6}]
@@ -97,7 +74,7 @@ test two-phase-margin {} {near [dict get $two phase_margin_deg] $margin 0.05} 1
 test two-gain-margin {attenuation at 1 GHz} {near [dict get $two gain_margin_db] $gain_margin 0.01} 1
 
 # SWAPPED SIGN: positive feedback must read as a negative margin
-set swapped [figures swapped_sign]
+set swapped [figures loop swapped_sign]
 lassign [expected [expr {1000 * $divide}] [list $f1 $f2 $f3]] unity margin gain_margin
 test swapped-unity {} {
     near [dict get $swapped unity_gain_khz] [expr {$unity / 1e3}] [expr {$unity / 1e6}]
@@ -110,7 +87,7 @@ test swapped-gain-margin {the loop gain at 100 Hz, negated} {
 } 1
 
 # MISSING PROBE MUST NOT GIVE FIGURES
-set noprobe [figures no_probe]
+set noprobe [figures loop no_probe]
 test no-probe {} {
     list [dict exists $noprobe phase_margin_deg] [dict exists $noprobe gain_margin_db] \
         [dict exists $noprobe unity_gain_khz] [string match *failed* [dict get $noprobe log]]

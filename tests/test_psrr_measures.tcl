@@ -1,27 +1,4 @@
-package require tcltest
-namespace import ::tcltest::*
-
-set here [file dirname [file normalize [info script]]]
-set cases [file join $here cases]
-
-# Runs a case deck through ngspice and returns its figures as a dict.
-proc figures {name} {
-    set deck [file join $::cases psrr_$name.sp]
-    if {[catch {exec ngspice -b $deck 2>@1} log]} {
-        # ngspice exits non-zero on some errors; the log is still read
-    }
-    set result [dict create log $log]
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+)\s+=\s+(\S+)} [string trim $line] -> key value]} {
-            dict set result $key $value
-        }
-    }
-    return $result
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
+source [file join [file dirname [info script]] figures.tcl]
 
 # CLOSED FORM
 # Rtop 19k from VIN to VOUT, Rbottom 1k to VSS, with Cout across Rbottom or Cfeed across Rtop.
@@ -40,22 +17,22 @@ proc feedthrough_db {f} {
 }
 
 # LOWPASS: more rejection at 1 MHz
-set lowpass [figures lowpass]
+set lowpass [figures psrr lowpass]
 test lowpass-10k {} {near [dict get $lowpass psrr_10k_db] [lowpass_db 10e3] 0.001} 1
 test lowpass-1m {} {near [dict get $lowpass psrr_1m_db] [lowpass_db 1e6] 0.001} 1
 
 # FEEDTHROUGH: less rejection at 1 MHz
-set feedthrough [figures feedthrough]
+set feedthrough [figures psrr feedthrough]
 test feedthrough-10k {} {near [dict get $feedthrough psrr_10k_db] [feedthrough_db 10e3] 0.001} 1
 test feedthrough-1m {} {near [dict get $feedthrough psrr_1m_db] [feedthrough_db 1e6] 0.001} 1
 
 # MISSING INPUTS MUST NOT GIVE FIGURES
-set nostimulus [figures no_stimulus]
+set nostimulus [figures psrr no_stimulus]
 test no-stimulus {no AC on VIN, so VOUT is zero} {
     list [dict exists $nostimulus psrr_10k_db] [dict exists $nostimulus psrr_1m_db] \
         [string match *failed* [dict get $nostimulus log]]
 } {0 0 1}
-set nooutput [figures no_output]
+set nooutput [figures psrr no_output]
 test no-output {VOUT missing} {
     list [dict exists $nooutput psrr_10k_db] [dict exists $nooutput psrr_1m_db] \
         [string match *failed* [dict get $nooutput log]]

@@ -1,30 +1,7 @@
-package require tcltest
-namespace import ::tcltest::*
-
-set here [file dirname [file normalize [info script]]]
-set cases [file join $here cases]
-
-# Runs a case deck through ngspice and returns its figures as a dict.
-proc figures {name} {
-    set deck [file join $::cases regulator_$name.sp]
-    if {[catch {exec ngspice -b $deck 2>@1} log]} {
-        # ngspice exits non-zero on some errors; the log is still read
-    }
-    set result [dict create log $log]
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> key value]} {
-            dict set result $key $value
-        }
-    }
-    return $result
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
+source [file join [file dirname [info script]] figures.tcl]
 
 # OVERSHOOT: code 41, last excursion above the band
-set over [figures overshoot]
+set over [figures regulator overshoot]
 test overshoot-error {} {near [dict get $over vout_error_pct] 0.25 0.001} 1
 test overshoot-calibration {CAL falls 13.5 us after reset} {near [dict get $over calibration_us] 13.5 0.03} 1
 test overshoot-startup {last exit from 1.212 V at 34.617 us, reset at 18.891 us} {
@@ -36,7 +13,7 @@ test overshoot-ground {} {near [dict get $over ground_current_ua] 25.0 0.1} 1
 test overshoot-min {} {near [dict get $over vout_min_v] -0.05 0.001} 1
 
 # LATE DIP: code 13, rises into the band, leaves it again at 50 us
-set dip [figures late_dip]
+set dip [figures regulator late_dip]
 test dip-error {} {near [dict get $dip vout_error_pct] 0.4167 0.001} 1
 test dip-startup {the later exit counts, not the first entry at 31.69 us} {
     near [dict get $dip startup_us] 31.969 0.03
@@ -47,17 +24,17 @@ test dip-ground {} {near [dict get $dip ground_current_ua] 30.0 0.1} 1
 test dip-min {} {near [dict get $dip vout_min_v] -0.02 0.001} 1
 
 # MISSING INPUTS MUST NOT GIVE FIGURES
-set nocode [figures no_code]
+set nocode [figures regulator no_code]
 test no-code {trim nets missing} {
     list [dict exists $nocode trim_code] [dict exists $nocode trim_margin_codes] \
         [string match *Error* [dict get $nocode log]]
 } {0 0 1}
-set noreset [figures no_reset]
+set noreset [figures regulator no_reset]
 test no-reset {reset never released} {
     list [dict exists $noreset startup_us] [string match *failed* [dict get $noreset log]]
 } {0 1}
 
-set nocal [figures no_calibration]
+set nocal [figures regulator no_calibration]
 test no-calibration {CAL never falls, as when the logic fails to load} {
     list [dict exists $nocal vout_error_pct] [dict exists $nocal trim_code] [dict exists $nocal startup_us]
 } {0 0 0}
