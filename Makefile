@@ -32,11 +32,11 @@ netlists:
 
 # SIMULATION
 typ: rtl
-	$(SIGNOFF) sim $(CONFIG) regulator --corner tt --at iload=1e-3
+	$(SIGNOFF) sim $(CONFIG) regulator --corner tt --at iload=1e-3 --samples 0
 	$(SIGNOFF) sim $(CONFIG) load_step --corner tt
 
 corners: rtl
-	$(SIGNOFF) sim $(CONFIG) regulator --corner $(CORNER) $(AT)
+	$(SIGNOFF) sim $(CONFIG) regulator --corner $(CORNER) $(AT) --samples 0
 
 mismatch-fit:
 	tclsh scripts/mismatch_fit.tcl

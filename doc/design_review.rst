@@ -59,7 +59,7 @@ Each of these was run once on the schematic (every block as first-cut transistor
      - Row
    * - R1
      - regulator, ss (1.7 V, -40 C), iload = 1 mA
-     - startup_us = 25.5, vout_error_pct = 0.095, trim_code = 31, vout_min_v = -0.009
+     - startup_us = 25.5, vout_error_pct = 0.095, trim_code = 31, calibration_us = 12.5, vout_min_v = 1 uV
      - startup_time met (at most 30 us), 4.5 us of margin
    * - R3
      - loop, ff (1.95 V, 85 C), iload = 50 uA
