@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any circuit was drawn by reviewers who had taken no part in it and saw only the specification and the plan. They worked concrete cases through it and reported faults they could show. Each fault below is fixed in the plan or left with a reason, and each names the run that covers it. The recorded runs are at the end.
+The plan, "Pretrimo architecture", was read before any circuit was drawn by reviewers who had taken no part in it and saw only the specification and the plan. They worked concrete cases through it and reported faults they could show. Each fault below is fixed in the plan or left with a reason, and each names the run that covers it. The recorded runs are at the end.
 
 .. list-table::
    :header-rows: 1

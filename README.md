@@ -44,7 +44,7 @@ All figures below come from one `signoff run signoff/pretrimo.toml` of this tree
 
 At typical, 1 mA, the search settles on code 31 and CAL falls 13 cycles after reset. The offset sizing (fitted mismatch coefficients, A, B, F, a, W1L1 and W3L3) is in [doc/offset_sizing.md](doc/offset_sizing.md), the design review with its recorded corner runs in [doc/design_review.rst](doc/design_review.rst), and the design failures met so far in `doc/notes/`.
 
-The first cut misses some budget lines of the plan that no row states. The first-stage gain is 42.7 dB against 50 dB, because the lvt Early voltage caps it. The mirror Vsg is 1.15 V at ss, -40 C against 1.05 V, because the pfet_01v8 threshold is near 1 V. The unity-gain frequency at 50 uA, tt is 252 kHz, below the 300 to 330 kHz window. These were measured on scratch decks of the blocks and on the loop bench, and are written up in `doc/notes/`.
+The first cut misses some budget lines of "Pretrimo architecture" that no row states. The first-stage gain is 42.7 dB against 50 dB, because the lvt Early voltage caps it. The mirror Vsg is 1.15 V at ss, -40 C against 1.05 V, because the pfet_01v8 threshold is near 1 V. The unity-gain frequency at 50 uA, tt is 252 kHz, below the 300 to 330 kHz window. These were measured on scratch decks of the blocks and on the loop bench, and are written up in `doc/notes/`.
 
 ## Setup and test
 

@@ -25,7 +25,7 @@ The coefficients come from `bench/pair_mismatch.sp`, which holds 200 lvt pairs a
 | pfet_01v8 | 16 | 58.2 | 50 | 2.07 |
 | pfet_01v8 | 16 | 285.9 | 50 | 1.82 |
 
-For each type we fit sigma^2 WL = C_Vt^2 + (V_TE C_beta)^2 as a straight line in V_TE^2. Both fitted slopes are negative, so the line is refitted flat and C_beta is reported as zero. This agrees with the kit, whose mismatch models vary only the threshold voltage (their mobility mismatch terms are commented out). The fitted C_Vt are within 3% of the kit's own values for a pair (sqrt(2) times 5.46 and 5.86 mV um).
+For each type the fit takes sigma^2 WL = C_Vt^2 + (V_TE C_beta)^2 as a straight line in V_TE^2. Both fitted slopes are negative, so the line is refitted flat and C_beta is reported as zero. This agrees with the kit, whose mismatch models vary only the threshold voltage (their mobility mismatch terms are commented out). The fitted C_Vt are within 3% of the kit's own values for a pair (sqrt(2) times 5.46 and 5.86 mV um).
 
 | Coefficient | Fitted | Unit |
 |---|---|---|
