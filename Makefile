@@ -6,6 +6,9 @@ CORNER ?= tt
 VIN ?=
 TEMP ?=
 ILOAD ?= 1e-3
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
 AT := --at iload=$(ILOAD)
 ifneq ($(VIN),)
@@ -15,9 +18,9 @@ ifneq ($(TEMP),)
 AT += --at temp=$(TEMP)
 endif
 
-.PHONY: all rtl netlists typ corners check tests mismatch-fit clean
+.PHONY: all rtl netlists layout pex typ corners check tests mismatch-fit clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 # RTL FOR D_COSIM
 rtl: build/rtl/cal_cosim.vvp
@@ -29,6 +32,18 @@ build/rtl/cal_cosim.vvp: rtl/cal_cosim.sv rtl/cal_logic.sv
 # GENERATED NETLISTS MUST MATCH THEIR GENERATOR
 netlists:
 	tclsh scripts/gen_trim_dac.tcl | diff -u design/trim_dac.spice -
+
+# DRAWN BLOCKS
+# Each script draws its block with the kit's device generators and writes BLOCK.mag and
+# BLOCK.gds into build/layout.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 && test -s $*.gds || (tail -n 20 $*.log; exit 1)
+
+pex: layout
+	for block in $(DRAWN); do $(SIGNOFF) extract signoff/$$block.toml $$block || exit 1; done
 
 # SIMULATION
 typ: rtl

@@ -21,7 +21,7 @@ Xlatch VIN VSS LCLK O1 D1 CMP latch
 
 * OUTPUT STAGE
 Xpass VIN G VOUT pass_device
-Xmiller G VOUT miller
+Xmiller G VOUT VSS miller
 Xdiv VOUT FB VSS divider
 Xcap VOUT VSS output_cap
 
