@@ -44,6 +44,29 @@ X8 vdd ppair w={w} l={l} id={id}
 X9 vdd ppair w={w} l={l} id={id}
 .ends ppairs
 
+* RESISTOR PAIRS
+* Two res_high_po strips, each fed with the same current, so the voltage difference over
+* the mean is the pair's relative mismatch.
+.subckt rpair vdd w=1.41 l=9.4 ir=1e-5
+Ia vdd ra dc {ir}
+Ib vdd rb dc {ir}
+Xa ra 0 0 sky130_fd_pr__res_high_po w={w} l={l}
+Xb rb 0 0 sky130_fd_pr__res_high_po w={w} l={l}
+.ends rpair
+
+.subckt rpairs vdd w=1.41 l=9.4 ir=1e-5
+X0 vdd rpair w={w} l={l} ir={ir}
+X1 vdd rpair w={w} l={l} ir={ir}
+X2 vdd rpair w={w} l={l} ir={ir}
+X3 vdd rpair w={w} l={l} ir={ir}
+X4 vdd rpair w={w} l={l} ir={ir}
+X5 vdd rpair w={w} l={l} ir={ir}
+X6 vdd rpair w={w} l={l} ir={ir}
+X7 vdd rpair w={w} l={l} ir={ir}
+X8 vdd rpair w={w} l={l} ir={ir}
+X9 vdd rpair w={w} l={l} ir={ir}
+.ends rpairs
+
 Vdd vdd 0 {vdd}
 
 * NFET, 4 UM2 AND 16 UM2, WEAK AND STRONG INVERSION
@@ -89,3 +112,15 @@ Xp_large_high_1 vdd ppairs w=4 l=4 id=1e-5
 Xp_large_high_2 vdd ppairs w=4 l=4 id=1e-5
 Xp_large_high_3 vdd ppairs w=4 l=4 id=1e-5
 Xp_large_high_4 vdd ppairs w=4 l=4 id=1e-5
+
+* RES_HIGH_PO, ONE DEGENERATION STRIP AND FOUR TIMES ITS AREA
+Xr_strip_0 vdd rpairs w=1.41 l=9.4 ir=1e-5
+Xr_strip_1 vdd rpairs w=1.41 l=9.4 ir=1e-5
+Xr_strip_2 vdd rpairs w=1.41 l=9.4 ir=1e-5
+Xr_strip_3 vdd rpairs w=1.41 l=9.4 ir=1e-5
+Xr_strip_4 vdd rpairs w=1.41 l=9.4 ir=1e-5
+Xr_long_0 vdd rpairs w=1.41 l=37.6 ir=2.5e-6
+Xr_long_1 vdd rpairs w=1.41 l=37.6 ir=2.5e-6
+Xr_long_2 vdd rpairs w=1.41 l=37.6 ir=2.5e-6
+Xr_long_3 vdd rpairs w=1.41 l=37.6 ir=2.5e-6
+Xr_long_4 vdd rpairs w=1.41 l=37.6 ir=2.5e-6

@@ -15,7 +15,8 @@ proc fit::spice_number {text} {
 
 # RESULTS FILE
 # One pair a line, "TYPE WL_UM2 VTE_MV OFFSET_MV" with TYPE nfet or pfet, # for comments.
-# Returns a dict keyed by {type wl vte}, each holding the list of offsets in mV.
+# A resistor pair is "res WL_UM2 R_KOHM DELTA_PCT", its relative difference in percent.
+# Returns a dict keyed by {type wl vte}, each holding the list of offsets.
 proc fit::read_pairs {path} {
     if {![file readable $path]} {
         error "results file not found: $path"
@@ -37,7 +38,7 @@ proc fit::read_pairs {path} {
             error "$path:$number: expected TYPE WL_UM2 VTE_MV OFFSET_MV, got '$line'"
         }
         lassign $fields type wl vte offset
-        if {$type ni {nfet pfet}} {
+        if {$type ni {nfet pfet res}} {
             error "$path:$number: unknown device type '$type'"
         }
         foreach name {wl vte offset} {
@@ -46,9 +47,11 @@ proc fit::read_pairs {path} {
             }
         }
         if {$wl <= 0 || $vte <= 0} {
-            error "$path:$number: area and V_TE must be positive"
+            error "$path:$number: area and V_TE (or R) must be positive"
         }
-        set key [list $type [format %.4g $wl] [format %.2f $vte]]
+        # Resistor pairs group by area alone, since each pair's R carries its own draw.
+        set bias [expr {$type eq "res" ? "-" : [format %.2f $vte]}]
+        set key [list $type [format %.4g $wl] $bias]
         dict lappend groups $key $offset
     }
     if {[dict size $groups] == 0} {
@@ -131,8 +134,48 @@ proc fit::sizing {c_vt_n c_beta_n c_vt_p c_beta_p vte1 vte3 ratio sigma} {
     return [dict create A $a_coef B $b_coef F $f a $a w1l1 $w1l1 w3l3 $w3l3]
 }
 
-proc fit::sigma_at {a_coef b_coef w1l1 w3l3} {
-    return [expr {sqrt($a_coef / $w1l1 + $b_coef / $w3l3)}]
+proc fit::sigma_at {a_coef b_coef w1l1 w3l3 {r_coef 0.0} {wrlr 1.0}} {
+    return [expr {sqrt($a_coef / $w1l1 + $b_coef / $w3l3 + $r_coef / $wrlr)}]
+}
+
+# RESISTOR MATCHING
+# sigma(dR/R)^2 * WL = C_R^2 for every resistor group, so C_R in % um is the root of the
+# mean of sigma^2 * WL over the groups.
+proc fit::resistor_coefficient {groups} {
+    set products {}
+    dict for {key deltas} $groups {
+        lassign $key type wl
+        if {$type eq "res"} {
+            lappend products [expr {[variance $deltas] * $wl}]
+        }
+    }
+    if {[llength $products] == 0} {
+        error "res: no resistor groups"
+    }
+    return [expr {sqrt([tcl::mathop::+ {*}$products] / [llength $products])}]
+}
+
+# DEGENERATED MIRROR
+# F is measured at the drawn point and f_bare = (I_D3/I_D1) V_TE1/V_TE3 is the mirror's own
+# gm3/gm1, so x/(1 + x) = 1 - F/f_bare. A mismatch dR/R of the source resistors moves the
+# mirror current by x/(1 + x) dR/R, which is V_TE1 (I_D3/I_D1) x/(1 + x) dR/R at the input.
+# Each area goes as the root of its coefficient.
+proc fit::sizing_degenerated {c_vt_n c_beta_n c_vt_p c_beta_p c_r vte1 vte3 ratio f sigma} {
+    set bare [sizing $c_vt_n $c_beta_n $c_vt_p $c_beta_p $vte1 $vte3 $ratio $sigma]
+    set f_bare [dict get $bare F]
+    if {$f <= 0 || $f >= $f_bare} {
+        error "measured F $f must lie between 0 and the undegenerated $f_bare"
+    }
+    set share [expr {1.0 - $f / $f_bare}]
+    set beta_p [expr {$vte1 * $c_beta_p / 100.0}]
+    set a_coef [dict get $bare A]
+    set b_coef [expr {$beta_p ** 2 + $f ** 2 * $c_vt_p ** 2}]
+    set r_coef [expr {($vte1 * $ratio * $share * $c_r / 100.0) ** 2}]
+    set a [expr {sqrt($b_coef / $a_coef)}]
+    set a_r [expr {sqrt($r_coef / $a_coef)}]
+    set w1l1 [expr {($a_coef + sqrt($a_coef * $b_coef) + sqrt($a_coef * $r_coef)) / $sigma ** 2}]
+    return [dict create A $a_coef B $b_coef R $r_coef F $f F_bare $f_bare x [expr {$f_bare / $f - 1.0}] \
+        a $a a_r $a_r w1l1 $w1l1 w3l3 [expr {$a * $w1l1}] wrlr [expr {$a_r * $w1l1}]]
 }
 
 # BENCH RUN
@@ -162,6 +205,14 @@ proc fit::run_bench {root seed} {
     if {[llength $probes] == 0} {
         error "no pair groups found in $deck"
     }
+    set resistors {}
+    set channel [open $deck r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp -nocase {^X(\S+)\s+vdd\s+rpairs\s+w=(\S+)\s+l=(\S+)\s+ir=(\S+)} $line -> name w l current]} {
+            lappend resistors [string tolower $name] [expr {[spice_number $w] * [spice_number $l]}] [spice_number $current]
+        }
+    }
+    close $channel
 
     set run [file join $work run.sp]
     set channel [open $run w]
@@ -232,13 +283,28 @@ proc fit::run_bench {root seed} {
             puts $channel [format "%s %.4g %.2f %.4f" $device $wl $vte $offset]
         }
     }
+    foreach {name wl current} $resistors {
+        for {set pair 0} {$pair < 10} {incr pair} {
+            set node_a "x$name.x$pair.ra"
+            set node_b "x$name.x$pair.rb"
+            if {![dict exists $voltages $node_a] || ![dict exists $voltages $node_b]} {
+                close $channel
+                error "no voltage for $node_a or $node_b in $log"
+            }
+            set va [dict get $voltages $node_a]
+            set vb [dict get $voltages $node_b]
+            set kohm [expr {($va + $vb) / 2.0 / $current / 1e3}]
+            puts $channel [format "res %.4g %.4f %.4f" $wl $kohm [expr {200.0 * ($va - $vb) / ($va + $vb)}]]
+        }
+    }
     close $channel
     return $pairs
 }
 
 # MAIN
 proc fit::main {argv} {
-    set options [dict create -results "" -vte1 64.5 -vte3 61.6 -ratio 1.13 -sigma 1.5 -area1 112 -area3 70 -seed 1]
+    set options [dict create -results "" -vte1 64.5 -vte3 57.7 -ratio 1.125 -f 0.562 -sigma 1.5 \
+        -area1 112 -area3 70 -arear 26.5 -seed 1]
     if {[llength $argv] % 2} {
         error "options come in pairs: $argv"
     }
@@ -249,7 +315,7 @@ proc fit::main {argv} {
         dict set options $name $value
     }
     dict for {name value} $options {
-        if {$name ni {-results -area1 -area3} && ![string is double -strict $value]} {
+        if {$name ni {-results -area1 -area3 -arear -f} && ![string is double -strict $value]} {
             error "$name needs a number, got '$value'"
         }
     }
@@ -266,8 +332,13 @@ proc fit::main {argv} {
     puts "# results: $results"
     dict for {key offsets} $groups {
         lassign $key type wl vte
-        puts [format "# group %s WL %s um2 V_TE %s mV: %d pairs, sigma %.3f mV" \
-            $type $wl $vte [llength $offsets] [expr {sqrt([variance $offsets])}]]
+        if {$type eq "res"} {
+            puts [format "# group res WL %s um2: %d pairs, sigma %.3f %%" \
+                $wl [llength $offsets] [expr {sqrt([variance $offsets])}]]
+        } else {
+            puts [format "# group %s WL %s um2 V_TE %s mV: %d pairs, sigma %.3f mV" \
+                $type $wl $vte [llength $offsets] [expr {sqrt([variance $offsets])}]]
+        }
     }
 
     lassign [pelgrom $groups nfet] c_vt_n c_beta_n slope_n
@@ -278,23 +349,45 @@ proc fit::main {argv} {
             puts [format "# %sfet: fitted C_beta^2 is %.3g (%%um)^2, so no beta mismatch is found" $type $slope]
         }
     }
-    set size [sizing $c_vt_n $c_beta_n $c_vt_p $c_beta_p ${-vte1} ${-vte3} ${-ratio} ${-sigma}]
+    # An empty -f sizes the mirror without degeneration, from its own gm3/gm1.
+    if {${-f} eq ""} {
+        set size [sizing $c_vt_n $c_beta_n $c_vt_p $c_beta_p ${-vte1} ${-vte3} ${-ratio} ${-sigma}]
+        dict set size R 0.0
+        dict set size wrlr ""
+    } else {
+        set c_r [resistor_coefficient $groups]
+        set size [sizing_degenerated $c_vt_n $c_beta_n $c_vt_p $c_beta_p $c_r \
+            ${-vte1} ${-vte3} ${-ratio} ${-f} ${-sigma}]
+    }
 
     puts [format "c_vt_n_mv_um = %.3f" $c_vt_n]
     puts [format "c_vt_p_mv_um = %.3f" $c_vt_p]
     puts [format "c_beta_n_pct_um = %.3f" $c_beta_n]
     puts [format "c_beta_p_pct_um = %.3f" $c_beta_p]
+    if {${-f} ne ""} {
+        puts [format "c_r_pct_um = %.3f" $c_r]
+    }
     puts [format "vte1_mv = %g" ${-vte1}]
     puts [format "vte3_mv = %g" ${-vte3}]
     puts [format "sigma_target_mv = %g" ${-sigma}]
     puts [format "A_mv2_um2 = %.2f" [dict get $size A]]
     puts [format "B_mv2_um2 = %.2f" [dict get $size B]]
+    if {${-f} ne ""} {
+        puts [format "R_mv2_um2 = %.3f" [dict get $size R]]
+        puts [format "F_bare = %.4f" [dict get $size F_bare]]
+        puts [format "x = %.4f" [dict get $size x]]
+    }
     puts [format "F = %.4f" [dict get $size F]]
     puts [format "a = %.4f" [dict get $size a]]
     puts [format "w1l1_um2 = %.2f" [dict get $size w1l1]]
     puts [format "w3l3_um2 = %.2f" [dict get $size w3l3]]
+    if {${-f} ne ""} {
+        puts [format "wrlr_um2 = %.2f" [dict get $size wrlr]]
+    }
     if {${-area1} ne "" && ${-area3} ne ""} {
-        puts [format "sigma_drawn_mv = %.3f" [sigma_at [dict get $size A] [dict get $size B] ${-area1} ${-area3}]]
+        set area_r [expr {${-arear} eq "" || ${-f} eq "" ? 1.0 : ${-arear}}]
+        puts [format "sigma_drawn_mv = %.3f" [sigma_at [dict get $size A] [dict get $size B] ${-area1} ${-area3} \
+            [dict get $size R] $area_r]]
     }
 }
 

@@ -84,9 +84,39 @@ test sizing-4 {DAC current in the mirror raises F} -body {
     near [dict get [fit::sizing 8.0 0.0 6.0 0.0 65.0 100.0 1.1 1.5] F] 0.715
 } -result 1
 
+# DEGENERATED MIRROR
+# Resistor groups of known_resistor_pairs.txt give C_R = 4 % um whatever each pair's R.
+test resistor-1 {C_R from exact resistor offsets} -body {
+    near [fit::resistor_coefficient [fit::read_pairs $cases/known_resistor_pairs.txt]] 4.0
+} -result 1
+
+test resistor-2 {no resistor groups fails} -body {
+    fit::resistor_coefficient [fit::read_pairs $cases/known_pairs.txt]
+} -returnCodes error -match glob -result {*no resistor groups*}
+
+# Hand values for C_Vt,n 8, C_Vt,p 6, C_R 4, V_TE1 65, V_TE3 100, ratio 1, F 0.325 (half of
+# the bare 0.65, so x = 1): A = 64, B = 0.325^2 6^2 = 3.8025, R = (65 0.5 0.04)^2 = 1.69,
+# a = 0.24375, a_R = 0.1625, W1L1 = (64 + 15.6 + 10.4)/1.5^2 = 40.
+test degenerated-1 {A, B, R, x, a and the three areas against hand values} -body {
+    set size [fit::sizing_degenerated 8.0 0.0 6.0 0.0 4.0 65.0 100.0 1.0 0.325 1.5]
+    list [near [dict get $size A] 64.0] [near [dict get $size B] 3.8025] [near [dict get $size R] 1.69] \
+        [near [dict get $size x] 1.0] [near [dict get $size a] 0.24375] [near [dict get $size w1l1] 40.0] \
+        [near [dict get $size w3l3] 9.75] [near [dict get $size wrlr] 6.5]
+} -result {1 1 1 1 1 1 1 1}
+
+test degenerated-2 {the three-way split meets the target sigma} -body {
+    set size [fit::sizing_degenerated 8.0 0.0 6.0 0.0 4.0 65.0 100.0 1.0 0.325 1.5]
+    dict with size {}
+    near [fit::sigma_at $A $B $w1l1 $w3l3 $R $wrlr] 1.5
+} -result 1
+
+test degenerated-3 {a measured F above the bare mirror's fails} -body {
+    fit::sizing_degenerated 8.0 0.0 6.0 0.0 4.0 65.0 100.0 1.0 0.7 1.5
+} -returnCodes error -match glob -result {*undegenerated*}
+
 # SCRIPT
 test script-1 {full run on exact offsets} -body {
-    lassign [run_fit -results $cases/known_pairs.txt -vte1 65 -vte3 100 -ratio 1] code output
+    lassign [run_fit -results $cases/known_pairs.txt -vte1 65 -vte3 100 -ratio 1 -f ""] code output
     regexp -line {^w1l1_um2 = (\S+)$} $output -> w1l1
     list $code [near $w1l1 48.92 1e-3]
 } -result {0 1}

@@ -5,27 +5,45 @@ The input pair (M1, M2) and the mirror (M3, M4) of the error amplifier are sized
     sigma^2 = A/(W1 L1) + B/(W3 L3)
     A = V_TE1^2 C_beta,n^2 + C_Vt,n^2
     B = V_TE1^2 C_beta,p^2 + F^2 C_Vt,p^2
-    F = gm3/gm1 = (I_D3/I_D1) V_TE1/V_TE3
+    F = Gm3/gm1, which without degeneration is (I_D3/I_D1) V_TE1/V_TE3
     a = sqrt(B/A),  W3 L3 = a W1 L1,  W1 L1 = (A + B/a)/sigma^2
 
-The target is an untrimmed sigma of 1.5 mV, half of the 3 mV stretch limit. At code 32 the trim DAC puts 31 units (about 1.2 uA) into D1, so M3 carries 1.13 times the current of M1, and this ratio is part of F.
+The target is an untrimmed sigma of 1.5 mV, half of the 3 mV stretch limit. At code 32 the trim DAC puts 31 units (about 1.2 uA) into D1, so M3 carries 1.125 times the current of M1, and this ratio is part of F.
+
+## Mirror degeneration
+
+The pfet_01v8 threshold is close to 1 V, so the undegenerated mirror runs near weak inversion and its own gm3/gm1 is 1.26 at typical. The mirror would then carry more of the offset variance than the pair. Each mirror side therefore has a res_high_po source resistor Rs of about 4.8 kohm (two strips of w=1.41, l=9.4 in series). The mirror halves share an n-well at VIN, so a source I_D Rs below the well moves the gate by n I_D Rs, and with x = n gm3 Rs the mirror's transconductance falls to Gm3 = gm3/(1 + x). The resistors add a term of their own,
+
+    R = (V_TE1 (I_D3/I_D1) x/(1 + x) C_R)^2,  sigma^2 = A/(W1 L1) + B/(W3 L3) + R/(W_R L_R),
+
+where C_R is the relative matching coefficient of a resistor pair and W_R L_R the area of one Rs. With the three terms, least area comes with each area in proportion to the root of its coefficient, so W3 L3 = a W1 L1 and W_R L_R = sqrt(R/A) W1 L1.
+
+F is measured, not computed, on the operating-point bench (`bench/amp_op.sp`): the threshold of both M3 halves is moved by +-1 mV, which is a source in series with M3's gate, and F is the input shift per volt. The degeneration costs D1 about n I_D Rs of headroom, so the mirror is drawn at L=0.5, where the pfet threshold is lower. The same bench prints the pair's Vds - Vdsat and the first-stage gain.
+
+| Corner | F | V_TE1 (mV) | V_TE3 (mV) | Pair Vds - Vdsat (mV) | A1 (dB) |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0.562 | 64.5 | 57.7 | 304 | 41.1 |
+| ss, 1.7 V, -40 C, res high | 0.546 | 49.5 | 46.3 | 142 | 41.4 |
+| ff, 1.95 V, 85 C, res low | 0.595 | 79.5 | 65.0 | 501 | 40.9 |
 
 ## Mismatch coefficients
 
-The coefficients come from `bench/pair_mismatch.sp`, which holds 200 lvt pairs and 200 pfet pairs in one operating point. Each pair is two diode-connected devices at the same drain current, and its offset is the difference of their gate voltages. Every device is its own instance, so the kit's `tt_mm` section gives each one its own draw. Each device type has two gate areas (4 and 16 um2) at two bias points, so the term in V_TE^2 separates C_beta from C_Vt.
+The coefficients come from `bench/pair_mismatch.sp`, which holds 200 lvt pairs, 200 pfet pairs and 100 res_high_po pairs in one operating point. Each transistor pair is two diode-connected devices at the same drain current, and its offset is the difference of their gate voltages. Each resistor pair is two strips carrying the same current, and its mismatch is the voltage difference over the mean. Every device is its own instance, so the kit's `tt_mm` section gives each one its own draw. Each transistor type has two gate areas (4 and 16 um2) at two bias points, so the term in V_TE^2 separates C_beta from C_Vt. The resistors are drawn at the width of Rs, one strip long and four strips long.
 
-| Group | WL (um2) | V_TE (mV) | Pairs | sigma (mV) |
+| Group | WL (um2) | V_TE (mV) | Pairs | sigma |
 |---|---|---|---|---|
-| nfet_01v8_lvt | 4 | 41.5 | 50 | 3.68 |
-| nfet_01v8_lvt | 4 | 214.7 | 50 | 3.59 |
-| nfet_01v8_lvt | 16 | 41.1 | 50 | 2.04 |
-| nfet_01v8_lvt | 16 | 211.3 | 50 | 1.84 |
-| pfet_01v8 | 4 | 57.9 | 50 | 4.70 |
-| pfet_01v8 | 4 | 286.1 | 50 | 4.00 |
-| pfet_01v8 | 16 | 58.2 | 50 | 2.07 |
-| pfet_01v8 | 16 | 285.9 | 50 | 1.82 |
+| nfet_01v8_lvt | 4 | 41.5 | 50 | 3.68 mV |
+| nfet_01v8_lvt | 4 | 214.7 | 50 | 3.59 mV |
+| nfet_01v8_lvt | 16 | 41.1 | 50 | 2.04 mV |
+| nfet_01v8_lvt | 16 | 211.3 | 50 | 1.84 mV |
+| pfet_01v8 | 4 | 57.9 | 50 | 4.70 mV |
+| pfet_01v8 | 4 | 286.1 | 50 | 4.00 mV |
+| pfet_01v8 | 16 | 58.2 | 50 | 2.07 mV |
+| pfet_01v8 | 16 | 285.9 | 50 | 1.82 mV |
+| res_high_po, w=1.41 | 13.25 | | 50 | 0.963 % |
+| res_high_po, w=1.41 | 53.0 | | 50 | 0.443 % |
 
-For each type the fit takes sigma^2 WL = C_Vt^2 + (V_TE C_beta)^2 as a straight line in V_TE^2. Both fitted slopes are negative, so the line is refitted flat and C_beta is reported as zero. This agrees with the kit, whose mismatch models vary only the threshold voltage (their mobility mismatch terms are commented out). The fitted C_Vt are within 3% of the kit's own values for a pair (sqrt(2) times 5.46 and 5.86 mV um).
+For each transistor type the fit takes sigma^2 WL = C_Vt^2 + (V_TE C_beta)^2 as a straight line in V_TE^2. Both fitted slopes are negative, so the line is refitted flat and C_beta is reported as zero. This agrees with the kit, whose mismatch models vary only the threshold voltage (their mobility mismatch terms are commented out). The fitted C_Vt are within 3% of the kit's own values for a pair (sqrt(2) times 5.46 and 5.86 mV um). For the resistors sigma^2 WL is 12.3 and 10.4 (% um)^2 at the two areas, and C_R is the root of their mean.
 
 | Coefficient | Fitted | Unit |
 |---|---|---|
@@ -33,39 +51,46 @@ For each type the fit takes sigma^2 WL = C_Vt^2 + (V_TE C_beta)^2 as a straight 
 | C_Vt,p (pfet_01v8) | 8.27 | mV um |
 | C_beta,n | 0 (slope -1.7 (% um)^2) | % um |
 | C_beta,p | 0 (slope -2.5 (% um)^2) | % um |
+| C_R (res_high_po) | 3.37 | % um |
 
 ## Sizing
 
-V_TE1, V_TE3 and the current ratio are taken from the amplifier at code 32, typical corner, with the bias block driving NBIAS.
+The operating point is the amplifier's at code 32, typical corner, with the bias block driving NBIAS, from the operating-point bench.
 
 | Quantity | Value | Unit |
 |---|---|---|
 | V_TE1 | 64.5 | mV |
-| V_TE3 | 61.6 | mV |
-| I_D3/I_D1 | 1.13 | |
+| V_TE3 | 57.7 | mV |
+| I_D3/I_D1 | 1.125 | |
+| gm3/gm1 without degeneration | 1.26 | |
+| F, measured | 0.562 | |
+| x = n gm3 Rs | 1.24 | |
 | A | 56.6 | (mV um)^2 |
-| B | 95.7 | (mV um)^2 |
-| F | 1.18 | |
-| a | 1.30 | |
-| W1L1, area-optimal | 57.9 | um2 |
-| W3L3, area-optimal | 75.2 | um2 |
+| B | 21.6 | (mV um)^2 |
+| R | 1.83 | (mV um)^2 |
+| a = sqrt(B/A) | 0.618 | |
+| sqrt(R/A) | 0.180 | |
 | W1L1, drawn | 112 | um2 |
+| W3L3 = a W1L1 | 69.2 | um2 |
 | W3L3, drawn | 70 | um2 |
-| Predicted sigma, drawn sizes | 1.37 | mV |
-| Measured sigma, 30 samples | 1.26 | mV |
+| W_R L_R = sqrt(R/A) W1L1 | 20.1 | um2 |
+| W_R L_R, drawn | 26.5 | um2 |
+| Predicted sigma, drawn sizes | 0.94 | mV |
+| Measured sigma, 30 samples | 0.98 | mV |
 
-F is near 1.2 and not near 0.5 as first planned. The pfet_01v8 threshold is close to 1 V, so the mirror must run near weak inversion (V_TE3 of 62 mV rather than 120 mV) to keep its Vsg low enough for the pair's headroom. The mirror therefore carries more than half of the variance.
+The pair is drawn larger than the 1.5 mV optimum (45 um2). Its length is 4 um because the lvt Early voltage rises up to that length and stays flat beyond it, and V_TE1 of 60 to 70 mV then fixes W/L near 7. The mirror follows the pair by the area rule and is drawn 1.2% above a W1L1. The resistor area is set by Rs and the kit's discrete widths: at w=1.41 Rs takes 26.5 um2, 32% above its optimum, while the next width down (0.69 um) would take about 7 um2. The extra area lowers the predicted sigma by 1%.
 
-The pair is drawn larger than the optimum. Its length is 4 um because the lvt Early voltage rises up to that length and stays flat beyond it, and V_TE1 of 60 to 70 mV then fixes W/L near 7. With W1L1 at 112 um2 the mirror needs only 70 um2 for 1.37 mV, which is below its own optimum of 75 um2. The total gate area is 364 um2 against 266 um2 at the optimum. The measured sigma of 1.26 mV is within the statistical spread of 30 samples (about 13%) of the prediction, and it also contains the DAC's own mismatch.
+Before the degeneration the first cut had F = 1.18, B = 95.7 (mV um)^2, a = 1.30 and a drawn split of 0.63, with a predicted sigma of 1.37 mV and 1.26 mV measured. The mirror then carried more than half of the variance. It now carries a third of it, and the measured sigma of 0.98 mV is within the statistical spread of 30 samples (about 13%) of the prediction. It also contains the DAC's own mismatch.
 
 ## Reproducing the figures
 
-All figures are at the typical corner on the schematic. The pair bench runs at 1.8 V, 27 C, with the kit's `tt_mm` section and seed 1.
+All figures are on the schematic. The pair bench runs at 1.8 V, 27 C, with the kit's `tt_mm` section and seed 1.
 
 | Figure | Command |
 |---|---|
 | Fit and sizing table | `tclsh scripts/mismatch_fit.tcl` (make target `mismatch-fit`) |
 | Tests of the fit | `tclsh tests/test_mismatch_fit.tcl` |
+| F, V_TE, pair headroom, A1 | `signoff sim signoff/pretrimo.toml amp_op --corner CORNER --schematic` |
 | Measured sigma | `signoff sim signoff/pretrimo.toml offset --corner tt --samples 30` |
 
-The fit script writes its run deck, log and `pairs.txt` into `build/mismatch/`. Given `-results FILE` it reads a pairs file instead of running the bench. Its defaults (`-vte1 64.5 -vte3 61.6 -ratio 1.13 -sigma 1.5 -area1 112 -area3 70`) are the amplifier's operating point and drawn areas, and must follow it if it is resized.
+The fit script writes its run deck, log and `pairs.txt` into `build/mismatch/`. Given `-results FILE` it reads a pairs file instead of running the bench. Its defaults (`-vte1 64.5 -vte3 57.7 -ratio 1.125 -f 0.562 -sigma 1.5 -area1 112 -area3 70 -arear 26.5`) are the amplifier's operating point, measured F and drawn areas, and must follow it if it is resized. An empty `-f` sizes the mirror without degeneration.
