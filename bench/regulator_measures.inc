@@ -14,6 +14,10 @@ meas tran t_reset when v(rstsrc)=0.8 rise=1
 let outside = abs(v(vout) - 1.2) gt 0.012
 let startup_us = (vecmax(time * outside) - t_reset) * 1e6
 
+* OUTPUT WHILE THE LOGIC IS IN RESET
+meas tran ramp_peak max v(vout) from=0 to=$&t_reset
+let vout_ramp_peak_v = abs(ramp_peak)
+
 * END OF CALIBRATION
 * A logic that failed to load leaves CAL low and the loop closed at code 0, which still
 * regulates. CAL must fall once after reset, else this measure fails and voids the run.
@@ -33,5 +37,5 @@ if 63 - trim_code < trim_code
   let trim_margin_codes = 63 - trim_code
 end
 
-print calibration_us vout_error_pct startup_us trim_code trim_margin_codes ground_current_ua vout_min_v
+print calibration_us vout_error_pct startup_us trim_code trim_margin_codes ground_current_ua vout_min_v vout_ramp_peak_v
 .endc

@@ -18,7 +18,9 @@ XMogn O1 calb G VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=2
 XMogp O1 cali G VIN sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ off at Vgs=0 in calibration, L=0.3 cuts its leakage into O1 at ff, 85 C
 
 * G PULL-UP
-XMpull G calb VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds G at VIN against Cc as VOUT falls; long L for little leakage into G in run
+* Must carry Cc dVIN/dt (about 6 uA) from the lowest VIN at which the pass device conducts,
+* so its threshold sits below the pass device's. Its run-state leakage into G is a few nA.
+XMpull G calb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, so G follows VIN before the pass device can conduct on the supply ramp
 
 * INPUT MUX
 XMfbn FBIN calb INP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ FB to INP in run; lvt keeps the pole with the pair gate above 6 MHz at ss

@@ -23,6 +23,13 @@ test dip-margin {the lower stop is nearer} {dict get $dip trim_margin_codes} 1.3
 test dip-ground {} {near [dict get $dip ground_current_ua] 30.0 0.1} 1
 test dip-min {} {near [dict get $dip vout_min_v] -0.02 0.001} 1
 
+# OUTPUT ON THE SUPPLY RAMP: the higher bump counts in either order, the overshoot after reset does not
+set early [figures regulator ramp_bump_early]
+test ramp-peak-early {0.45 V bump before a 0.30 V one} {near [dict get $early vout_ramp_peak_v] 0.45 0.002} 1
+set late [figures regulator ramp_bump_late]
+test ramp-peak-late {0.30 V bump before a 0.45 V one} {near [dict get $late vout_ramp_peak_v] 0.45 0.002} 1
+test ramp-peak-reset {the 1.25 V overshoot comes after reset} {near [dict get $over vout_ramp_peak_v] 0.0 0.002} 1
+
 # MISSING INPUTS MUST NOT GIVE FIGURES
 set nocode [figures regulator no_code]
 test no-code {trim nets missing} {
