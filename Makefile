@@ -18,7 +18,7 @@ ifneq ($(TEMP),)
 AT += --at temp=$(TEMP)
 endif
 
-.PHONY: all rtl netlists layout pex typ corners check tests mismatch-fit clean
+.PHONY: all rtl netlists layout pex typ corners crossings check tests mismatch-fit clean
 
 all: rtl netlists layout
 
@@ -52,6 +52,29 @@ typ: rtl
 
 corners: rtl
 	$(SIGNOFF) sim $(CONFIG) regulator --corner $(CORNER) $(AT) --samples 0
+
+# CROSSINGS
+# Each bench once at every crossing of crossings/pretrimo_crossings.toml, then the regulator's
+# 30 mismatch samples at ss and ff. A run that fails is reported and the rest go on.
+CROSSINGS := ff_1v7_hot_low ff_1v7_hot_high ss_1v7_cold_low ff_1v95_hot_high ss_1v95_hot
+CROSSING_BENCHES := regulator load_step psrr loop bias_start
+
+crossings: rtl layout
+	@mkdir -p build/crossings
+	@failed=""; \
+	for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        $(SIGNOFF) sim crossings/pretrimo_crossings.toml $$bench --corner $$corner --samples 0 \
+	            || failed="$$failed $$bench@$$corner"; \
+	    done; \
+	    $(SIGNOFF) sim crossings/pretrimo_crossings.toml amp_op --corner $$corner --schematic \
+	        || failed="$$failed amp_op@$$corner"; \
+	done; \
+	for corner in ss ff; do \
+	    $(SIGNOFF) sim $(CONFIG) regulator --corner $$corner --at iload=1e-3 --samples 30 \
+	        || failed="$$failed regulator-30@$$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
 
 mismatch-fit:
 	tclsh scripts/mismatch_fit.tcl

@@ -20,13 +20,15 @@ alter @m.xamp.xm4a.msky130_fd_pr__pfet_01v8[delvto] = 0
 alter @m.xamp.xm4b.msky130_fd_pr__pfet_01v8[delvto] = 0
 alter @m.xamp.xm3a.msky130_fd_pr__pfet_01v8[delvto] = 1e-3
 alter @m.xamp.xm3b.msky130_fd_pr__pfet_01v8[delvto] = 1e-3
+let shift_up = (@m.xamp.xm3a.msky130_fd_pr__pfet_01v8[delvto] + @m.xamp.xm3b.msky130_fd_pr__pfet_01v8[delvto]) / 2
 op
 let vos_up = v(o1) - v(inp)
 alter @m.xamp.xm3a.msky130_fd_pr__pfet_01v8[delvto] = -1e-3
 alter @m.xamp.xm3b.msky130_fd_pr__pfet_01v8[delvto] = -1e-3
+let shift_down = (@m.xamp.xm3a.msky130_fd_pr__pfet_01v8[delvto] + @m.xamp.xm3b.msky130_fd_pr__pfet_01v8[delvto]) / 2
 op
 let vos_down = v(o1) - v(inp)
-let f_mirror = abs(op2.vos_up - vos_down) / 2e-3
+let f_mirror = abs((op2.vos_up - vos_down) / (op1.shift_up - op2.shift_down))
 print f_mirror
 
 * OPEN-LOOP GAIN
