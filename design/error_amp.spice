@@ -37,10 +37,4 @@ XM7_6 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 XM7_7 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
 XM7_8 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
 XM7_9 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
-
-* WIRING
-Cw_tail TAIL VSS 10f
-Cw_d1 D1 VSS 10f
-Cw_o1 O1 VSS 10f
-Cw_nbias NBIAS VSS 10f
 .ends error_amp

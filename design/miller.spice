@@ -5,6 +5,7 @@ XRZ G Z VSS sky130_fd_pr__res_high_po w=2.85 l=25 $ 3.0 kohm, 2.7x 1/gm of the p
 
 * COMPENSATION CAPACITOR
 * 36 units of 30 x 30 um, the largest plate that the layout generator draws, for 65 pF and f_u near 315 kHz.
+* The top plate comes first and faces Z, so the bottom plate's capacitance to the substrate lands on VOUT.
 XCC00 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC01 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC02 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -41,12 +41,6 @@ for {set bit 5} {$bit >= 0} {incr bit -1} {
             set below $above
         }
     }
-    puts "Cw_sink$bit SINK$bit VSS [expr {2 + $units / 4}]f"
 }
 
-puts ""
-puts "* WIRING"
-puts "Cw_d1 D1 VSS 15f"
-puts "Cw_o1 O1 VSS 15f"
-puts "Cw_nbias NBIAS VSS 20f"
 puts ".ends trim_dac"
