@@ -18,7 +18,7 @@ ifneq ($(TEMP),)
 AT += --at temp=$(TEMP)
 endif
 
-.PHONY: all rtl netlists layout pex typ corners crossings check tests mismatch-fit clean
+.PHONY: all rtl netlists layout pex plots typ corners crossings check tests mismatch-fit clean
 
 all: rtl netlists layout
 
@@ -44,6 +44,12 @@ build/layout/%.gds: layout/%.tcl
 
 pex: layout
 	for block in $(DRAWN); do $(SIGNOFF) extract signoff/$$block.toml $$block || exit 1; done
+
+# Pictures of the drawn blocks for the README, made with KLayout's Python module.
+PYTHON_EXE ?= python3
+plots: layout
+	mkdir -p doc/images
+	for block in $(DRAWN); do $(PYTHON_EXE) scripts/plot_layout.py build/layout/$$block.gds doc/images/$$block.png || exit 1; done
 
 # SIMULATION
 typ: rtl
