@@ -41,7 +41,7 @@ The regulator's 30 mismatch samples at 1 mA, run once outside CI with `signoff s
 | ss | 0.009 to 0.472 | 15 to 37 | 15 or more | 24.2 to 26.5 |
 | ff | 0.002 to 0.217 | 27 to 34 | 27 or more | 17.1 to 17.6 |
 
-At ss the codes spread over three times as many steps as at ff, because the DAC unit current falls with the PTAT bias while the pair's gm per unit current rises in the cold, so one LSB is a smaller input step there.
+The codes spread more widely at ss (sigma 3.7 codes against 1.6 at ff). The DAC unit and the tail come from the same bias, so the LSB at the input goes as V_TE1, which is 49.5 mV at ss and 79.5 mV at ff. That accounts for a factor of 1.6 of the 2.3 between the two spreads, and the rest was not investigated.
 
 ## Candidate rows
 
