@@ -83,3 +83,103 @@ Each of these was run once on the schematic (every block as first-cut transistor
      - regulation met, with 9 mV of error where the normal reset leaves 1 mV
 
 R1 keeps 4.5 us of margin on the schematic, above the 3 us that would call for the BOOST phase, and it must be run again once the core is extracted.
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was then read as netlists, operating points and waveforms, and the revised plan was read again by a reviewer who had no part in it. Findings R7 to R11 come from the first reading and R12 to R16 from the second. Each is shown by a run, and no limit was eased. The runs are listed after the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 34 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R7
+     - The technique was not in the circuit. The first cut's mirror ran near weak inversion (gm/Id 18.3 against 15.5 for the pair), so F = 1.18, B = 95.7 exceeded A = 56.6, and the drawn split W3L3/W1L1 = 0.63 was far from a = 1.30.
+     - the specification's technique
+     - Each mirror side has a res_high_po source resistor of about 4.8 kohm (two strips of w=1.41, l=9.4). The mirror halves are W=70, L=0.5, which keeps W3L3 at 70 um2 and gives D1 headroom (see R12). F is 0.562 at tt, 0.546 at ss and 0.595 at ff. C_R = 3.37 % um was fitted on the pair bench, and with A = 56.6, B = 21.6 and R = 1.83 (mV um)^2, a = 0.618, so a W1L1 = 69.2 um2 against 70 drawn (1.2% over). The resistors take 26.5 um2 against an optimum of 20.1 um2, because the kit draws res_high_po only at discrete widths. The predicted untrimmed sigma is 0.94 mV and 30 samples gave 0.98 mV.
+     - amp_op bench at tt, ss and ff and at the five crossings (schematic), offset bench with 30 samples, ``make mismatch-fit``
+   * - R8
+     - PSRR at 10 kHz had 1.5 to 1.9 dB of margin on the schematic (27.9 dB at ss, 27.5 dB at ff, 1.7 V, 85 C, passives high), and extraction adds capacitance at G and O1.
+     - risk to psrr_10k on the extracted core
+     - f_u is kept. After R7 and R10 the schematic gives 27.85 dB at ss and 27.34 dB at ff_1v7_hot_high, against 27.84 and 27.36 dB for the first cut with the same 36-unit Cc. The repartition of Cc into 36 units itself cost about 0.07 dB (more plate perimeter). The extracted core loses 0.40 dB at tt, 0.36 dB at ss, 0.46 dB at ff and 0.36 dB at ff_1v7_hot_high, mostly because Magic adds metal4 to metal3 coupling over the MIM plates and Cc reads 4.6% high. That is within 1 dB, so f_u was not raised.
+     - psrr bench at tt, ss, ff and ff_1v7_hot_high, schematic and extracted
+   * - R9
+     - With the logic in reset the G pull-up held nothing below VIN of about 1.1 V, and VOUT rose to 0.63 V at ff, 50 uA (0.60 V at tt, 0.54 V at ss) before calibration pulled it to 0 V.
+     - lesser, no binding row fails
+     - The pull-up is a pfet_01v8_lvt (W=4, L=0.35), which conducts before the pass device on the ramp. The regulator bench prints vout_ramp_peak_v, and the project row power_up_glitch holds it below 0.3 V at 50 uA at every corner: 0.246 V at tt, 0.241 V at ss, 0.266 V at ff on the schematic. The rest comes from the bench reference, which is at 1.0 V while VIN is still 0 V and back-drives FB through the INP mux.
+     - regulator bench at 50 uA, row power_up_glitch, every corner
+   * - R10
+     - miller's Rz body was tied to global ground through a block with no VSS port, and Cc was four 90 x 90 um plates, which Magic's generator does not draw.
+     - blocks LVS of a drawn miller
+     - miller has a VSS port, and Cc is 36 units of 30 x 30 um in the schematic and the layout.
+     - ``signoff run signoff/miller.toml`` (LVS)
+   * - R11
+     - ``.ci/run`` installed Debian packages without ``apt-get update``.
+     - CI on a new machine
+     - ``apt-get update`` runs first.
+     - CI on a clean clone
+   * - R12
+     - The degeneration was sized without the body effect of the shared n-well. At gm3 Rs of 1.15 the pair's Vds at ss, 1.7 V, -40 C would fall to about 0.117 V.
+     - pair headroom at ss cold, the area split
+     - x = n gm3 Rs is taken from the measured F (x = 1.24 at tt, from the undegenerated gm3/gm1 of 1.26). With the first cut's L=1 mirror the pair kept 129 mV of Vds against a Vdsat of 76 mV, but PSRR at ss fell to 26.1 dB, so the mirror moved to L=0.5, where the pfet threshold is lower. The pair now has 218 mV of Vds and 142 mV above Vdsat at ss, 1.7 V, -40 C, res high.
+     - amp_op bench at ss (schematic)
+   * - R13
+     - A PSRR target of 29 dB needed 19% more f_u and cost the phase margin budget at ff, 85 C, 50 uA.
+     - budget conflict
+     - The PSRR budget is R8's. f_u at 50 uA is 250 kHz at tt on the schematic and 241 kHz extracted, and the phase margin at ff, 50 uA is 62.5 degrees on the schematic and 63.5 degrees extracted.
+     - loop bench at tt, ss and ff, schematic and extracted
+   * - R14
+     - A1 of 50 dB is out of reach because the lvt Early voltage caps it near 47 dB.
+     - lesser, the 1% rows hold
+     - A1 is budgeted at 45 dB but reaches 41.1 dB at tt (40.9 to 41.4 dB over the corners), because the L=0.5 mirror of R12 has a lower output resistance than the degeneration restores. The budget line is missed. The systematic error stays small because D1 also sits higher: the regulator error at ff, 50 uA is 0.13 %.
+     - amp_op bench (A1), regulator bench at ff, 50 uA (row regulation)
+   * - R15
+     - The 1.7 V crossing of the ramp would not exist at the 1.7 V corners if it were searched for.
+     - would void startup_time at ss
+     - The regulator bench computes the crossing from the source.
+     - regulator bench at ss, 1 mA (row startup_time): 25.7 us on the schematic, 26.2 us with the four blocks extracted
+   * - R16
+     - The pass-gate low-end budget of 0.65 V at 2 mA, ss, 1.7 V, -40 C was missed by the first cut (0.64 V), though M2 still had 0.27 V of Vds.
+     - lesser, budget wrongly set
+     - The budget is M2's compliance, Vds at least 0.15 V at 2 mA. G sits at 0.650 V and the tail node at 0.372 V, so M2 has 0.278 V.
+     - operating point of the loop bench at ss, 2 mA (schematic)
+
+Recorded runs of the repairs
+----------------------------
+
+Each was run with ``signoff sim`` on one bench at one corner. "Schematic" runs were made before the drawn blocks had their layout keys or with ``--schematic``. "Extracted" runs simulate error_amp, trim_dac, miller and pass_device from their layouts and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Review item
+     - Run
+     - Printed
+   * - R7, R12, R14
+     - amp_op, tt, ss and ff, ``--schematic``
+     - f_mirror = 0.562, 0.546, 0.595; pair_headroom_mv = 304, 142, 501; a1_db = 41.1, 41.4, 40.9
+   * - R7
+     - offset, tt, 30 samples
+     - vos_mv from -3.88 to 0.53, sigma 0.983 (row offset_sigma met)
+   * - R8
+     - psrr, schematic and extracted
+     - psrr_10k_db at tt 29.45 and 29.04, at ss 27.85 and 27.49, at ff 31.22 and 30.77, at ff_1v7_hot_high 27.34 and 26.98
+   * - R9
+     - regulator, 50 uA, tt, ss and ff, schematic
+     - vout_ramp_peak_v = 0.246, 0.241, 0.266 (0.603, 0.541, 0.632 before the repair)
+   * - R13
+     - loop, ff, schematic and extracted
+     - phase_margin_deg at 50 uA 62.5 and 63.5, at 2 mA 104.8 and 104.9; unity_gain_khz at 50 uA 302 and 290
+   * - R1, R15
+     - regulator, ss, 1 mA, extracted
+     - startup_us = 26.25, vout_error_pct = 0.065, calibration_us = 12.5, trim_code = 31
+   * - R16
+     - loop, ss, 2 mA, operating point, schematic
+     - v(g) = 0.650, v(tail) = 0.372, v(vout) = 1.2009
+
+R1 now keeps 3.75 us of margin at ss, 1 mA with the four blocks extracted, above the 3 us that would call for the BOOST phase, so none was added.
