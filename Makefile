@@ -86,8 +86,17 @@ mismatch-fit:
 	tclsh scripts/mismatch_fit.tcl
 
 # TESTS AND SIGN-OFF
+# Every test file runs, and the summary counts tcltest's own totals.
 tests:
-	for test in tests/test_*.tcl; do tclsh $$test || exit 1; done
+	@mkdir -p build/tests; status=0; \
+	for test in tests/test_*.tcl; do \
+	    log=build/tests/$$(basename $$test .tcl).log; \
+	    tclsh $$test >$$log 2>&1 || status=1; \
+	    cat $$log; \
+	done; \
+	cat build/tests/*.log | awk '/Total[ \t]+[0-9]+[ \t]+Passed/ {passed += $$5; failed += $$9} \
+	    END {printf "tests: %d passed, %d failed\n", passed, failed}'; \
+	exit $$status
 
 check: all tests
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
