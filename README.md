@@ -8,7 +8,7 @@ Pretrimo is a 1.2 V capless linear regulator for an always-on domain on SKY130. 
  FB ──(run)─────┴─ INP                      │ INN
              ┌──────────────────────────────┴──┐                VIN
  bias ─NBIAS─▶ error_amp: lvt pair M1/M2,      │                 │
-   │         │ pfet mirror M3/M4, tail M7      │          ┌──────┴──────┐
+   │         │ pfet mirror M3/M4 on Rs, tail M7│          ┌──────┴──────┐
    │         └───D1──────────────O1────────────┘          │ pass_device │
    │             │                │                       └──────┬──────┘
    └─NBIAS─▶ trim_dac (63 units steered to D1 or O1)             │
@@ -21,48 +21,66 @@ Pretrimo is a 1.2 V capless linear regulator for an always-on domain on SKY130. 
 
 ## Results
 
-All figures below come from one `signoff run signoff/pretrimo.toml` of this tree, which simulates the schematic netlists of every block (first-cut transistors with junction areas and estimated wire loads). No block is drawn yet, so none of them is from an extracted layout, including the rows that the specification states on the extracted core. The corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and capacitors high) and ff (1.95 V, 85 C, low).
+All figures in the first table come from one `signoff run signoff/pretrimo.toml` of this tree. It simulates error_amp, trim_dac, miller and pass_device as extracted from their layouts (capacitance only) and the other blocks as schematic netlists (first-cut transistors with junction areas and estimated wire loads). The corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and capacitors high) and ff (1.95 V, 85 C, low).
 
 | Row | Limit | Worst figure | Bench, corner, netlist |
 |---|---|---|---|
-| regulation_typ | at most 1 % | 0.122 % | regulator, tt, 1 mA, schematic |
-| regulation | at most 1 % | 0.343 % | regulator, ff, 50 uA (six runs from 0.067 %), schematic |
-| vout_accuracy | at most 1 % | 0.183 % | regulator, ff, 1 mA, schematic (extracted core not yet drawn) |
-| vout_accuracy_mismatch | at most 1 % | 0.160 % | regulator, tt, 1 mA, 30 mismatch samples, schematic |
-| trim_end_stops | at least 1 LSB | 26 LSB (codes 26 to 36) | regulator, tt, 1 mA, 30 mismatch samples, schematic |
-| startup_time | at most 30 us | 25.5 us | regulator, ss, 1 mA, schematic |
-| psrr_10k | at least 26 dB | 27.9 dB | psrr, ss, 1 mA, schematic (extracted core not yet drawn) |
-| phase_margin | at least 45 deg | 62.1 deg | loop, ff, 50 uA, schematic (extracted core not yet drawn) |
-| undershoot | at most 150 mV | 25.6 mV | load_step, tt, schematic |
-| ground_current | at most 40 uA | 30.4 uA | regulator, tt, 50 uA, schematic |
-| bias_startup | at least 1 uA | 1.41 uA | bias_start, ss, 1 ms ramp, schematic |
-| offset_sigma (stretch) | at most 3 mV | 1.26 mV | offset, tt, sigma of 30 mismatch samples, schematic |
-| psrr_1m (stretch) | at least 20 dB | 2.2 dB, missed | psrr, ss, 1 mA, schematic |
+| regulation_typ | at most 1 % | 0.099 % | regulator, tt, 1 mA, extracted blocks |
+| regulation | at most 1 % | 0.256 % | regulator, tt, 50 uA (six runs from 0.032 %), extracted blocks |
+| vout_accuracy | at most 1 % | 0.103 % | regulator, ff, 1 mA, extracted blocks |
+| vout_accuracy_mismatch | at most 1 % | 0.163 % | regulator, tt, 1 mA, 30 mismatch samples, extracted blocks |
+| trim_end_stops | at least 1 LSB | 27 LSB | regulator, tt, 1 mA, 30 mismatch samples, extracted blocks |
+| startup_time | at most 30 us | 26.2 us | regulator, ss, 1 mA, extracted blocks |
+| psrr_10k | at least 26 dB | 27.5 dB | psrr, ss, 1 mA, extracted blocks |
+| phase_margin | at least 45 deg | 63.5 deg | loop, ff, 50 uA, extracted blocks |
+| undershoot | at most 150 mV | 26.5 mV | load_step, tt, extracted blocks |
+| ground_current | at most 40 uA | 30.4 uA | regulator, tt, 50 uA, extracted blocks |
+| bias_startup | at least 1 uA | 1.41 uA | bias_start, ss, 1 ms ramp, schematic (bias is not drawn) |
+| power_up_glitch (project row) | at most 0.3 V | 0.269 V | regulator, ff, 50 uA, extracted blocks |
+| offset_sigma (stretch) | at most 3 mV | 0.93 mV | offset, tt, sigma of 30 mismatch samples, extracted error_amp and trim_dac |
+| psrr_1m (stretch) | at least 20 dB | 2.1 dB, missed | psrr, ss, 1 mA, extracted blocks |
 | model_agreement | at most 20 % | not built | model |
 | logic_bench, logic_reset | 0 | not built | cal_logic |
 | flow_setup_slack, flow_hold_slack, flow_violations | 0 | not built | cal_flow |
 
-At typical, 1 mA, the search settles on code 31 and CAL falls 13 cycles after reset. The offset sizing (fitted mismatch coefficients, A, B, F, a, W1L1 and W3L3) is in [doc/offset_sizing.md](doc/offset_sizing.md), the design review with its recorded corner runs in [doc/design_review.rst](doc/design_review.rst), and the design failures met so far in `doc/notes/`.
+Each drawn block also has a configuration of its own, `signoff/BLOCK.toml`, whose run checks DRC and LVS and holds one row on the block alone at the three corners, simulated on its extracted netlist.
 
-The first cut misses some budget lines of "Pretrimo architecture" that no row states. The first-stage gain is 42.7 dB against 50 dB, because the lvt Early voltage caps it. The mirror Vsg is 1.15 V at ss, -40 C against 1.05 V, because the pfet_01v8 threshold is near 1 V. The unity-gain frequency at 50 uA, tt is 252 kHz, below the 300 to 330 kHz window. These were measured on scratch decks of the blocks and on the loop bench, and are written up in `doc/notes/`.
+| Block | Row | Limit | Worst figure | Area |
+|---|---|---|---|---|
+| error_amp | pair_headroom (pair Vds at ss) | at least 105 mV | 212 mV at ss | 2,795 um2 |
+| trim_dac | dac_dnl | at most 0.5 LSB | 0.003 LSB at ss (no mismatch) | 4,833 um2 |
+| miller | miller_rz | at least 1.5 kohm | 2.64 kohm at ff | 39,965 um2 |
+| pass_device | pass_vsg_2ma | at most 1.1 V | 1.057 V at ss | 3,243 um2 |
+
+| error_amp | trim_dac | miller | pass_device |
+|---|---|---|---|
+| ![error_amp](doc/images/error_amp.png) | ![trim_dac](doc/images/trim_dac.png) | ![miller](doc/images/miller.png) | ![pass_device](doc/images/pass_device.png) |
+
+The mirror of the error amplifier is degenerated with res_high_po source resistors, so it carries a third of the offset variance. F = Gm3/gm1 is 0.562 at tt (0.546 at ss, 0.595 at ff), and the mirror is drawn at W3L3 = a W1L1 within 1.2%. The predicted untrimmed sigma is 0.94 mV, and 30 samples gave 0.98 mV on the schematic. At typical, 1 mA, the search settles on code 31 and CAL falls 13 cycles after reset. The offset sizing (fitted mismatch coefficients, A, B, R, F, a and the areas) is in [doc/offset_sizing.md](doc/offset_sizing.md), the design review with its recorded runs in [doc/design_review.rst](doc/design_review.rst), the crossings in [doc/crossings.md](doc/crossings.md), and the design failures met so far in `doc/notes/`.
+
+The design misses some budget lines of "Pretrimo architecture" that no row states. The first-stage gain is 41.1 dB against 45 dB, because the L=0.5 mirror that keeps the pair's headroom and PSRR at ss has a low output resistance. The unity-gain frequency at 50 uA, tt is 250 kHz on the schematic (241 kHz extracted), below the 300 to 330 kHz window. miller takes 39,965 um2 against the 33,000 um2 budget for Cc, because the MIM generator's unit pitch is 33 x 32 um for a 30 um plate. The ground current, which the specification states at typical, reaches 41 uA at ff (1.95 V, 85 C). These were measured on the amp_op, loop and regulator benches and the layouts, and are written up in `doc/notes/` and the review.
 
 ## Setup and test
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), with ngspice 45 built with d_cosim, Icarus Verilog 13, Tcl 8.6 and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), with ngspice 45 built with d_cosim, Icarus Verilog 13, Tcl 8.6, Magic and the SKY130 kit under `$PDK_ROOT`. Netgen and KLayout are used by `signoff` for LVS and DRC. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
 ```
 apt-get install -y make tcl
 make check
 ```
 
-`make check` compiles the logic, checks the generated netlists against their generator, runs the Tcl tests in `tests/`, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` does the same on a clean clone.
+`make check` compiles the logic, checks the generated netlists against their generator, draws the layouts, runs the Tcl tests in `tests/`, runs `signoff run` whole on every configuration in `signoff/` (the regulator and the four drawn blocks), and prints `signoff/pending`. `.ci/run` does the same on a clean clone.
 
 | Target | What it runs |
 |---|---|
-| `make` | compiles `rtl/` for d_cosim into `build/rtl/` and checks `design/trim_dac.spice` against its generator |
+| `make` | compiles `rtl/` for d_cosim into `build/rtl/`, checks `design/trim_dac.spice` against its generator, and draws the layouts into `build/layout/` |
+| `make layout` | runs each `layout/BLOCK.tcl` in Magic and writes `build/layout/BLOCK.mag` and `BLOCK.gds` |
+| `make pex` | extracts the drawn blocks with `signoff extract` into `build/extracted/` |
+| `make plots` | draws `doc/images/BLOCK.png` from the layouts with KLayout's Python module (`$PYTHON_EXE`) |
 | `make typ` | the regulator (1 mA) and the load step at typical |
 | `make corners CORNER=ss VIN=1.7 TEMP=-40` | the regulator at one corner, with optional supply, temperature and `ILOAD` |
-| `make mismatch-fit` | the pair mismatch bench and the offset sizing |
+| `make crossings` | every bench at the crossings of `crossings/pretrimo_crossings.toml`, then the regulator's 30 mismatch samples at ss and ff (outside CI, about 15 minutes on 8 cores) |
+| `make mismatch-fit` | the pair and resistor mismatch bench and the offset sizing |
 | `make check` | everything above that gates CI, then sign-off |
 
 ## Tree
@@ -70,8 +88,10 @@ make check
 | Folder | Contents |
 |---|---|
 | `design/` | one SPICE subcircuit a block, and the levels `pretrimo_core` and `pretrimo` |
+| `layout/` | one Magic Tcl script a drawn block |
+| `crossings/` | the configuration of the crossings, outside CI |
 | `rtl/` | `cal_logic.sv` and its d_cosim wrapper `cal_cosim.sv` |
 | `bench/` | ngspice decks, one a bench |
-| `scripts/` | the trim DAC netlist generator and the mismatch fit |
-| `tests/` | Tcl tests of the project's own measurements, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `scripts/` | the trim DAC netlist generator, the mismatch fit and the layout plot script |
+| `tests/` | Tcl tests of the project's own measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations of the regulator and of each drawn block, the locked limits and the pending list |
