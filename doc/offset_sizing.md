@@ -80,7 +80,7 @@ The operating point is the amplifier's at code 32, typical corner, with the bias
 
 The pair is drawn larger than the 1.5 mV optimum (45 um2). Its length is 4 um because the lvt Early voltage rises up to that length and stays flat beyond it, and V_TE1 of 60 to 70 mV then fixes W/L near 7. The mirror follows the pair by the area rule and is drawn 1.2% above a W1L1. The resistor area is set by Rs and the kit's discrete widths: at w=1.41 Rs takes 26.5 um2, 32% above its optimum, while the next width down (0.69 um) would take about 7 um2. The extra area lowers the predicted sigma by 1%.
 
-Before the degeneration the first cut had F = 1.18, B = 95.7 (mV um)^2, a = 1.30 and a drawn split of 0.63, with a predicted sigma of 1.37 mV and 1.26 mV measured. The mirror then carried more than half of the variance. It now carries a third of it, and the measured sigma of 0.98 mV is within the statistical spread of 30 samples (about 13%) of the prediction. It also contains the DAC's own mismatch.
+Before the degeneration the first cut had F = 1.18, B = 95.7 (mV um)^2, a = 1.30 and a drawn split of 0.63, with a predicted sigma of 1.37 mV and 1.26 mV measured. The mirror then carried more than half of the variance. It now carries a third of it, and the measured sigma of 0.98 mV is within the statistical spread of 30 samples (about 13%) of the prediction. It also contains the DAC's own mismatch. With error_amp and trim_dac extracted from their layouts, the same 30 samples give 0.93 mV (row offset_sigma in `signoff run signoff/pretrimo.toml`).
 
 ## Reproducing the figures
 
