@@ -178,6 +178,14 @@ proc fit::sizing_degenerated {c_vt_n c_beta_n c_vt_p c_beta_p c_r vte1 vte3 rati
         a $a a_r $a_r w1l1 $w1l1 w3l3 [expr {$a * $w1l1}] wrlr [expr {$a_r * $w1l1}]]
 }
 
+# Both node voltages of one pair from the run's printed values.
+proc fit::pair_voltages {voltages node_a node_b log} {
+    if {![dict exists $voltages $node_a] || ![dict exists $voltages $node_b]} {
+        error "no voltage for $node_a or $node_b in $log"
+    }
+    return [list [dict get $voltages $node_a] [dict get $voltages $node_b]]
+}
+
 # BENCH RUN
 # Runs bench/pair_mismatch.sp at tt_mm in build/mismatch/ and writes pairs.txt there.
 proc fit::run_bench {root seed} {
@@ -265,38 +273,27 @@ proc fit::run_bench {root seed} {
         dict lappend vte_lists $group [expr {1e3 * $id / [dict get $voltages [string tolower $probe]]}]
     }
 
-    set pairs [file join $work pairs.txt]
-    set channel [open $pairs w]
-    puts $channel "# type wl_um2 vte_mv offset_mv, tt_mm, seed $seed"
+    set lines [list "# type wl_um2 vte_mv offset_mv, tt_mm, seed $seed"]
     foreach {name type wl id probe} $probes {
         set vtes [dict get $vte_lists [regsub {_[0-9]+$} $name {}]]
         set vte [expr {[tcl::mathop::+ {*}$vtes] / [llength $vtes]}]
         set device [expr {$type eq "n" ? "nfet" : "pfet"}]
         for {set pair 0} {$pair < 10} {incr pair} {
-            set node_a "x$name.x$pair.ga"
-            set node_b "x$name.x$pair.gb"
-            if {![dict exists $voltages $node_a] || ![dict exists $voltages $node_b]} {
-                close $channel
-                error "no voltage for $node_a or $node_b in $log"
-            }
-            set offset [expr {1e3 * ([dict get $voltages $node_a] - [dict get $voltages $node_b])}]
-            puts $channel [format "%s %.4g %.2f %.4f" $device $wl $vte $offset]
+            lassign [pair_voltages $voltages x$name.x$pair.ga x$name.x$pair.gb $log] va vb
+            lappend lines [format "%s %.4g %.2f %.4f" $device $wl $vte [expr {1e3 * ($va - $vb)}]]
         }
     }
     foreach {name wl current} $resistors {
         for {set pair 0} {$pair < 10} {incr pair} {
-            set node_a "x$name.x$pair.ra"
-            set node_b "x$name.x$pair.rb"
-            if {![dict exists $voltages $node_a] || ![dict exists $voltages $node_b]} {
-                close $channel
-                error "no voltage for $node_a or $node_b in $log"
-            }
-            set va [dict get $voltages $node_a]
-            set vb [dict get $voltages $node_b]
+            lassign [pair_voltages $voltages x$name.x$pair.ra x$name.x$pair.rb $log] va vb
             set kohm [expr {($va + $vb) / 2.0 / $current / 1e3}]
-            puts $channel [format "res %.4g %.4f %.4f" $wl $kohm [expr {200.0 * ($va - $vb) / ($va + $vb)}]]
+            lappend lines [format "res %.4g %.4f %.4f" $wl $kohm [expr {200.0 * ($va - $vb) / ($va + $vb)}]]
         }
     }
+
+    set pairs [file join $work pairs.txt]
+    set channel [open $pairs w]
+    puts $channel [join $lines \n]
     close $channel
     return $pairs
 }
