@@ -18,7 +18,7 @@ ifneq ($(TEMP),)
 AT += --at temp=$(TEMP)
 endif
 
-.PHONY: all rtl netlists layout pex plots typ corners crossings check tests mismatch-fit clean
+.PHONY: all rtl netlists layout pex plots typ corners crossings check tests mismatch-fit cal-sweep model-params clean
 
 all: rtl netlists layout
 
@@ -45,11 +45,12 @@ build/layout/%.gds: layout/%.tcl
 pex: layout
 	for block in $(DRAWN); do $(SIGNOFF) extract signoff/$$block.toml $$block || exit 1; done
 
-# Pictures of the drawn blocks for the README, made with KLayout's Python module.
+# DATASHEET PLOTS
+# The curves from their own signoff sim runs in build/plots, the sweep histogram from make
+# cal-sweep, and the drawn blocks through KLayout's Python module. Needs gnuplot.
 PYTHON_EXE ?= python3
-plots: layout
-	mkdir -p doc/images
-	for block in $(DRAWN); do $(PYTHON_EXE) scripts/plot_layout.py build/layout/$$block.gds doc/images/$$block.png || exit 1; done
+plots: rtl layout
+	PYTHON_EXE=$(PYTHON_EXE) tclsh scripts/plot_datasheet.tcl
 
 # SIMULATION
 typ: rtl
@@ -81,6 +82,19 @@ crossings: rtl layout
 	        || failed="$$failed regulator-30@$$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
+
+# CALIBRATION SWEEP
+# 1,000 seeded offsets on the model with the real logic, and 100 mismatch samples of the
+# transistor regulator at typical. Takes about half an hour on 8 cores and is not run by CI.
+cal-sweep:
+	tclsh scripts/cal_sweep.tcl
+
+# MODEL PARAMETERS FOR THE LOGIC BENCH AND THE SWEEP
+# model/tt.params is the parameter file that the model bench writes at typical.
+model-params:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	{ echo "# Copied from build/signoff/pretrimo.sim.model by make model-params"; \
+	  cat build/signoff/pretrimo.sim.model/spec/model/tt/model.params; } >model/tt.params
 
 mismatch-fit:
 	tclsh scripts/mismatch_fit.tcl

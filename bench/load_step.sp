@@ -15,4 +15,9 @@ Xdut vin 0 vref fb fb vout cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp p
 .nodeset v(vout)=1.2
 
 .include load_step_measures.inc
+
+* WAVEFORMS FOR THE DATASHEET
+.control
+wrdata load_step_wave.txt v(vout)
+.endc
 .end

@@ -22,4 +22,9 @@ Xdut vin 0 vref fb fbin vout cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp
 .nodeset v(vout)=1.2
 
 .include loop_measures.inc
+
+* WAVEFORMS FOR THE DATASHEET
+.control
+wrdata loop_wave.txt gain_db phase_deg
+.endc
 .end

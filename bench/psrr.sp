@@ -14,4 +14,9 @@ Xdut vin 0 vref fb fb vout cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp p
 .nodeset v(vout)=1.2
 
 .include psrr_measures.inc
+
+* WAVEFORMS FOR THE DATASHEET
+.control
+wrdata psrr_wave.txt rejection_db
+.endc
 .end

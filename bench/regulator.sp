@@ -31,4 +31,9 @@ Xdut vin 0 vref clk rst_n vout pretrimo
 .tran 20n 80u
 
 .include regulator_measures.inc
+
+* WAVEFORMS FOR THE DATASHEET
+.control
+wrdata regulator_wave.txt v(vin) v(vout) v(xdut.cal) v(rstsrc)
+.endc
 .end

@@ -5,7 +5,7 @@ module cal_logic (
     input  wire       rst_n,
     input  wire       cmp,   // O1 above D1
     output reg        cal,
-    output reg        eq,
+    output wire       eq,
     output wire       lclk,
     output reg  [5:0] trim,
     output reg        done
@@ -15,37 +15,38 @@ module cal_logic (
     reg       compare;  // second cycle of a bit
     reg [5:0] mask;     // bit under test
     reg       fire;
+    reg       equalize;
 
     // SEARCH
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            settled <= 1'b0;
-            compare <= 1'b0;
-            mask    <= 6'b100000;
-            trim    <= 6'd32;
-            cal     <= 1'b1;
-            eq      <= 1'b1;
-            done    <= 1'b0;
+            settled  <= 1'b0;
+            compare  <= 1'b0;
+            mask     <= 6'b100000;
+            trim     <= 6'd32;
+            cal      <= 1'b1;
+            equalize <= 1'b1;
+            done     <= 1'b0;
         end else if (!done) begin
             if (!settled) begin
-                settled <= 1'b1;
+                settled  <= 1'b1;
             end else if (!compare) begin
-                compare <= 1'b1;
-                eq      <= 1'b0;
+                compare  <= 1'b1;
+                equalize <= 1'b0;
             end else begin
-                compare <= 1'b0;
-                mask    <= mask >> 1;
+                compare  <= 1'b0;
+                mask     <= mask >> 1;
                 // An unknown cmp clears the bit, as a low one would.
                 if (cmp)
-                    trim <= trim | (mask >> 1);
+                    trim     <= trim | (mask >> 1);
                 else
-                    trim <= (trim & ~mask) | (mask >> 1);
+                    trim     <= (trim & ~mask) | (mask >> 1);
                 if (mask[0]) begin
-                    cal <= 1'b0;
-                    eq  <= 1'b0;
-                    done <= 1'b1;
+                    cal      <= 1'b0;
+                    equalize <= 1'b0;
+                    done     <= 1'b1;
                 end else begin
-                    eq <= 1'b1;
+                    equalize <= 1'b1;
                 end
             end
         end
@@ -62,5 +63,10 @@ module cal_logic (
     end
 
     assign lclk = fire & compare;
+
+    // EQUALIZER
+    // EQ rises at the edge where LCLK falls. Gating it with LCLK makes it wait for LCLK to
+    // be low, so the two never overlap whatever the delays of the two paths.
+    assign eq = equalize & ~lclk;
 
 endmodule
