@@ -87,7 +87,7 @@ R1 keeps 4.5 us of margin on the schematic, above the 3 us that would call for t
 Review of the first cut
 -----------------------
 
-The first whole circuit was then read as netlists, operating points and waveforms, and the revised plan was read again by a reviewer who had no part in it. Findings R7 to R11 come from the first reading and R12 to R16 from the second. Each is shown by a run, and no limit was eased. The runs are listed after the table.
+The first whole circuit was then read as netlists, operating points and waveforms, and the revised plan was read again by a reviewer who had no part in it. Findings R7 to R11 come from the first reading and R12 to R16 from the second. R17 was found by the self-checking logic bench and R18 by the calibration sweep. Each is shown by a run, and no limit was eased. The runs are listed after the table.
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +148,16 @@ The first whole circuit was then read as netlists, operating points and waveform
      - lesser, budget wrongly set
      - The budget is M2's compliance, Vds at least 0.15 V at 2 mA. G sits at 0.650 V and the tail node at 0.372 V, so M2 has 0.278 V.
      - operating point of the loop bench at ss, 2 mA (schematic)
+   * - R17
+     - The logic's sequence at the end of a bit: EQ, a register, rises on the same rising edge at which LCLK, the AND of fire and compare, falls. Which comes first depends on the clock-to-Q delay of one flop against another flop plus a gate, so O1 could be shorted to D1 while the latch is still clocked.
+     - lesser, the decision is already latched
+     - EQ is gated by the inverse of LCLK, so it rises only after LCLK is low at the gate. The cycles and codes are unchanged.
+     - cal_logic bench (rows logic_bench and logic_reset) and cal_flow on the new RTL
+   * - R18
+     - The whole-circuit run at tt, nominal and in some mismatch samples: the logic's input bridge gives X while a time point falls inside a clock edge, and 0 to X to 1 clocks the search twice. CAL falls after 12 cycles, and one bit is decided on the previous bit's latch output.
+     - would give a wrong code in some runs
+     - The input bridge has one threshold at 0.5 VIN. Two project rows hold the fall of CAL at 12.0 us or later, at the corners and in the 30 samples.
+     - regulator at tt, 1 mA (rows calibration_time and calibration_time_mismatch), and ``make cal-sweep``
 
 Recorded runs of the repairs
 ----------------------------
@@ -181,5 +191,11 @@ Each was run with ``signoff sim`` on one bench at one corner. "Schematic" runs w
    * - R16
      - loop, ss, 2 mA, operating point, schematic
      - v(g) = 0.650, v(tail) = 0.372, v(vout) = 1.2009
+   * - R17
+     - ``tclsh bench/cal_logic.tcl`` and cal_flow, ``no_corners``
+     - failures = 0 in 17,787 checks, unknown_outputs = 0; setup_slack_ns = 297.57, hold_slack_ns = 0.1069, route_violations = 0
+   * - R18
+     - regulator, tt, 1 mA, extracted, the run deck by hand with a wrapper that prints the logic's inputs
+     - calibration_us = 11.62 with the clock at X at 25.503 us (two bridge thresholds); 12.62, trim_code = 31, startup_us = 21.11 with one threshold
 
 R1 now keeps 3.75 us of margin at ss, 1 mA with the four blocks extracted, above the 3 us that would call for the BOOST phase, so none was added.

@@ -158,8 +158,9 @@ module pretrimo_model (
         read_params;
         k_gm = $ln(gm_hi / gm_lo) / $ln(i_hi / i_lo);
         k_gds = $ln(gds_hi / gds_lo) / $ln(i_hi / i_lo);
+        // k_gm reaches 1 in weak inversion, where the closed form divides by zero.
         if (k_gm > 0.99)
-            k_gm = 0.99;  // the closed form needs k_gm below 1, which is weak inversion
+            k_gm = 0.99;
         vsd_char = vin - vref / beta;
         vout = 0.0;
         vg = vin;

@@ -19,6 +19,8 @@ Pretrimo is a 1.2 V capless linear regulator for an always-on domain on SKY130. 
              cal_logic (SAR, d_cosim) ── CAL, EQ, LCLK, TRIM[5:0]
 ```
 
+The datasheet, with ports, operating range, results, the model, power-up behaviour and the main curves, is [doc/datasheet.md](doc/datasheet.md).
+
 ## Results
 
 All figures in the first table come from one `signoff run signoff/pretrimo.toml` of this tree. It simulates error_amp, trim_dac, miller and pass_device as extracted from their layouts (capacitance only) and the other blocks as schematic netlists (first-cut transistors with junction areas and estimated wire loads). The corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and capacitors high) and ff (1.95 V, 85 C, low).
@@ -39,9 +41,12 @@ All figures in the first table come from one `signoff run signoff/pretrimo.toml`
 | power_up_glitch (project row) | at most 0.3 V | 0.269 V | regulator, ff, 50 uA, extracted blocks |
 | offset_sigma (stretch) | at most 3 mV | 0.93 mV | offset, tt, sigma of 30 mismatch samples, extracted error_amp and trim_dac |
 | psrr_1m (stretch) | at least 20 dB | 2.1 dB, missed | psrr, ss, 1 mA, extracted blocks |
-| model_agreement | at most 20 % | not built | model |
-| logic_bench, logic_reset | 0 | not built | cal_logic |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 | not built | cal_flow |
+| model_agreement | at most 20 % | 4.9 % | model, tt (2.4 % at ss, 4.7 % at ff), model against extracted blocks |
+| logic_bench | 0 | 0 failures | cal_logic, RTL with the model's comparator in Icarus |
+| logic_reset | 0 | 0 unknown outputs | cal_logic, RTL in Icarus |
+| flow_setup_slack | at least 0 ns | 297.57 ns | cal_flow, slow cell corner with 5 % derate, routed |
+| flow_hold_slack | at least 0 ns | 0.107 ns | cal_flow, fast cell corner with 5 % derate, routed |
+| flow_violations | 0 | 0 | cal_flow, detailed route |
 
 Each drawn block also has a configuration of its own, `signoff/BLOCK.toml`, whose run checks DRC and LVS and holds one row on the block alone at the three corners, simulated on its extracted netlist.
 
@@ -62,21 +67,23 @@ The design misses some budget lines of "Pretrimo architecture" that no row state
 
 ## Setup and test
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), with ngspice 45 built with d_cosim, Icarus Verilog 13, Tcl 8.6, Magic and the SKY130 kit under `$PDK_ROOT`. Netgen and KLayout are used by `signoff` for LVS and DRC. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), with ngspice 45 built with d_cosim, Icarus Verilog 13, Tcl 8.6, Magic, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. Netgen and KLayout are used by `signoff` for LVS and DRC. `make plots` also needs gnuplot (Debian's `gnuplot-nox`). Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
 ```
 apt-get install -y make tcl
 make check
 ```
 
-`make check` compiles the logic, checks the generated netlists against their generator, draws the layouts, runs the Tcl tests in `tests/`, runs `signoff run` whole on every configuration in `signoff/` (the regulator and the four drawn blocks), and prints `signoff/pending`. `.ci/run` does the same on a clean clone.
+`make check` compiles the logic, checks the generated netlists against their generator, draws the layouts, runs the Tcl tests in `tests/`, runs `signoff run` whole on every configuration in `signoff/` (the regulator and the four drawn blocks), and prints `signoff/pending`. The regulator's configuration includes three command benches: `model` (block runs, the behavioural model and the transistor load step at each corner), `cal_logic` (the logic's self-checking testbench and reset test in Icarus) and `cal_flow` (the kit's OpenROAD flow on the logic). `.ci/run` does the same on a clean clone.
 
 | Target | What it runs |
 |---|---|
 | `make` | compiles `rtl/` for d_cosim into `build/rtl/`, checks `design/trim_dac.spice` against its generator, and draws the layouts into `build/layout/` |
 | `make layout` | runs each `layout/BLOCK.tcl` in Magic and writes `build/layout/BLOCK.mag` and `BLOCK.gds` |
 | `make pex` | extracts the drawn blocks with `signoff extract` into `build/extracted/` |
-| `make plots` | draws `doc/images/BLOCK.png` from the layouts with KLayout's Python module (`$PYTHON_EXE`) |
+| `make plots` | runs the datasheet's benches into `build/plots` and draws `doc/images/*.png` with gnuplot, and the layouts with KLayout's Python module (`$PYTHON_EXE`) |
+| `make cal-sweep` | the model with the real logic over 1,000 offsets and the transistor regulator over 100 mismatch samples at tt, written to `doc/cal_sweep.md` (outside CI, about 20 minutes on 8 cores) |
+| `make model-params` | the model bench at tt, copied to `model/tt.params` for the logic bench and the sweep |
 | `make typ` | the regulator (1 mA) and the load step at typical |
 | `make corners CORNER=ss VIN=1.7 TEMP=-40` | the regulator at one corner, with optional supply, temperature and `ILOAD` |
 | `make crossings` | every bench at the crossings of `crossings/pretrimo_crossings.toml`, then the regulator's 30 mismatch samples at ss and ff (outside CI, about 15 minutes on 8 cores) |
@@ -91,7 +98,9 @@ make check
 | `layout/` | one Magic Tcl script a drawn block |
 | `crossings/` | the configuration of the crossings, outside CI |
 | `rtl/` | `cal_logic.sv` and its d_cosim wrapper `cal_cosim.sv` |
-| `bench/` | ngspice decks, one a bench |
-| `scripts/` | the trim DAC netlist generator, the mismatch fit and the layout plot script |
+| `model/` | the behavioural model `pretrimo_model.sv`, its load-step testbench and the typical parameters |
+| `flow/` | the OpenROAD flow configuration and constraints of `cal_logic` |
+| `bench/` | ngspice decks, one a bench, the Tcl scripts of the command benches and the SystemVerilog testbenches of the logic and the sweep |
+| `scripts/` | the trim DAC netlist generator, the mismatch fit, the calibration sweep and the plot scripts |
 | `tests/` | Tcl tests of the project's own measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the regulator and of each drawn block, the locked limits and the pending list |
