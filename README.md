@@ -39,6 +39,8 @@ All figures in the first table come from one `signoff run signoff/pretrimo.toml`
 | ground_current | at most 40 uA | 30.4 uA | regulator, tt, 50 uA, extracted blocks |
 | bias_startup | at least 1 uA | 1.41 uA | bias_start, ss, 1 ms ramp, schematic (bias is not drawn) |
 | power_up_glitch (project row) | at most 0.3 V | 0.269 V | regulator, ff, 50 uA, extracted blocks |
+| calibration_time (project row) | at least 12.0 us | 12.07 us, 13 cycles | regulator, ff, 1 mA, extracted blocks |
+| calibration_time_mismatch (project row) | at least 12.0 us | 12.62 us | regulator, tt, 1 mA, 30 mismatch samples, extracted blocks |
 | offset_sigma (stretch) | at most 3 mV | 0.93 mV | offset, tt, sigma of 30 mismatch samples, extracted error_amp and trim_dac |
 | psrr_1m (stretch) | at least 20 dB | 2.1 dB, missed | psrr, ss, 1 mA, extracted blocks |
 | model_agreement | at most 20 % | 4.9 % | model, tt (2.4 % at ss, 4.7 % at ff), model against extracted blocks |
