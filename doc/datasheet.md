@@ -129,10 +129,10 @@ The logic holds CAL high from reset. CAL opens the switch between the first stag
 | PSRR at 1 MHz | 2.10 dB at ss | psrr, 1 mA, extracted |
 | Phase margin, 50 uA / 2 mA | 63.5 / 104.9 deg at ff | loop, extracted |
 | Unity-gain frequency at 50 uA | 241 kHz at tt | loop, extracted |
-| Output noise density at 1 / 10 / 100 kHz | 84.4 / 48.9 / 41.3 nV/rtHz at tt | noise, 1 mA, extracted |
-| Output noise, 10 Hz to 100 kHz | 15.4 uV rms at tt | noise, 1 mA, extracted |
+| Output noise density at 1 / 10 / 100 kHz | 84.4 / 48.9 / 41.3 nV/rtHz at tt | noise, 1 mA, extracted, `signoff sim signoff/pretrimo.toml noise --corner tt` |
+| Output noise, 10 Hz to 100 kHz | 15.4 uV rms at tt | the same run |
 
-The noise is an estimate from `.noise` in run state with the sparse solver. ngspice has no periodic noise analysis, so the clocked calibration contributes nothing to it, and the loop is linearised at its operating point.
+The noise bench has no row, so CI does not run it. Its figures are an estimate from `.noise` in run state with the sparse solver. ngspice has no periodic noise analysis, so the clocked calibration contributes nothing to it, and the loop is linearised at its operating point.
 
 ![PSRR](images/psrr.png)
 
