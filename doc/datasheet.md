@@ -56,7 +56,7 @@ Every figure comes from `signoff run signoff/pretrimo.toml` in CI on this tree u
 | offset_sigma (stretch) | at most 3 mV | 0.934 mV | offset, tt, sigma of 30 mismatch samples, extracted |
 | psrr_1m (stretch) | at least 20 dB | 2.10 dB, missed | psrr, ss, 1 mA, extracted |
 
-The flow places cal_logic in 120 standard cells of sky130_fd_sc_hd (18 flip-flops) on a 70 x 70 um die, timed at ss_100C_1v60 and ff_n40C_1v95 with a derate of 5% on every delay.
+The flow places cal_logic in 121 cells of sky130_fd_sc_hd, tap cells included, with 18 flip-flops, on a 70 x 70 um die, timed at ss_100C_1v60 and ff_n40C_1v95 with a derate of 5% on every delay.
 
 ## Model
 
@@ -80,7 +80,7 @@ The flow places cal_logic in 120 standard cells of sky130_fd_sc_hd (18 flip-flop
 | ss | 23.79 mV | 24.38 mV | 2.4 % |
 | ff | 23.45 mV | 24.60 mV | 4.7 % |
 
-These come from `signoff sim signoff/pretrimo.toml model` at each corner, on the extracted blocks. The model leaves out the on-resistance of the O1 to G switch, the voltage dependence of the capacitances, and the second-order behaviour of the pair beyond its slew limit. Over the calibration sweep at tt its mean VOUT error is 0.103 %, against 0.091 % for the transistors' 100 samples.
+The parameters come from `signoff sim signoff/pretrimo.toml model` at each corner, on the extracted blocks, and the undershoots from the model bench in the CI run, which printed the same. The model leaves out the on-resistance of the O1 to G switch, the voltage dependence of the capacitances, and every pole of the first stage other than its output node. Over the calibration sweep at tt its mean VOUT error is 0.103 %, against 0.091 % for the transistors' 100 samples.
 
 ![Load step](images/load_step.png)
 
