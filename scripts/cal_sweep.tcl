@@ -3,6 +3,7 @@
 # mismatch samples at typical. Writes doc/cal_sweep.md and the data for its plot.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root bench model.tcl]
 set work [file join $root build cal_sweep]
 
 set count 1000
@@ -39,19 +40,13 @@ proc range_of {values} {
     return "[lindex $sorted 0] to [lindex $sorted end]"
 }
 
+# A figure of a run log, or nothing where it is missing or not a number. read_file and
+# finite come from the model bench.
 proc figure {log name} {
-    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]
-            || [regexp -nocase {nan|inf} $value]} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> value] || ![finite $value]} {
         return ""
     }
     return $value
-}
-
-proc read_file {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
 }
 
 # MODEL WITH THE REAL LOGIC

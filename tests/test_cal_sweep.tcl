@@ -1,11 +1,5 @@
-package require tcltest
-namespace import ::tcltest::*
-
+source [file join [file dirname [info script]] figures.tcl]
 source [file join [file dirname [file normalize [info script]]] .. scripts cal_sweep.tcl]
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
 
 # STATISTICS
 # 2, 4, 4, 4, 5, 5, 7, 9: mean 5, sample sigma sqrt(32/7)

@@ -63,7 +63,7 @@ Each drawn block also has a configuration of its own, `signoff/BLOCK.toml`, whos
 |---|---|---|---|
 | ![error_amp](doc/images/error_amp.png) | ![trim_dac](doc/images/trim_dac.png) | ![miller](doc/images/miller.png) | ![pass_device](doc/images/pass_device.png) |
 
-The mirror of the error amplifier is degenerated with res_high_po source resistors, so it carries a third of the offset variance. F = Gm3/gm1 is 0.562 at tt (0.546 at ss, 0.595 at ff), and the mirror is drawn at W3L3 = a W1L1 within 1.2%. The predicted untrimmed sigma is 0.94 mV, and 30 samples gave 0.98 mV on the schematic. At typical, 1 mA, the search settles on code 31 and CAL falls 13 cycles after reset. The offset sizing (fitted mismatch coefficients, A, B, R, F, a and the areas) is in [doc/offset_sizing.md](doc/offset_sizing.md), the design review with its recorded runs in [doc/design_review.rst](doc/design_review.rst), the crossings in [doc/crossings.md](doc/crossings.md), and the design failures met so far in `doc/notes/`.
+The mirror of the error amplifier is degenerated with res_high_po source resistors, so it carries a third of the offset variance. F = Gm3/gm1 is 0.562 at tt (0.546 at ss, 0.595 at ff) on the amp_op bench with the schematic, and the mirror is drawn at W3L3 = a W1L1 within 1.2%. The predicted untrimmed sigma is 0.94 mV. The offset bench gave 0.98 mV over 30 samples on the schematic, 0.934 mV over 30 samples with the extracted blocks (row offset_sigma), and 0.938 mV over 100 extracted samples in `make cal-sweep`. In the regulator run at tt, 1 mA, with the extracted blocks, the search settles on code 31 and CAL falls 13 cycles after reset. The calibration sweep over 1,000 model draws and 100 transistor samples is recorded in [doc/cal_sweep.md](doc/cal_sweep.md). The offset sizing (fitted mismatch coefficients, A, B, R, F, a and the areas) is in [doc/offset_sizing.md](doc/offset_sizing.md), the design review with its recorded runs in [doc/design_review.rst](doc/design_review.rst), the crossings in [doc/crossings.md](doc/crossings.md), and the design failures met so far in `doc/notes/`.
 
 The design misses some budget lines of "Pretrimo architecture" that no row states. The first-stage gain is 41.1 dB against 45 dB, because the L=0.5 mirror that keeps the pair's headroom and PSRR at ss has a low output resistance. The unity-gain frequency at 50 uA, tt is 250 kHz on the schematic (241 kHz extracted), below the 300 to 330 kHz window. miller takes 39,965 um2 against the 33,000 um2 budget for Cc, because the MIM generator's unit pitch is 33 x 32 um for a 30 um plate. The ground current, which the specification states at typical, reaches 41 uA at ff (1.95 V, 85 C). These were measured on the amp_op, loop and regulator benches and the layouts, and are written up in `doc/notes/` and the review.
 
