@@ -10,7 +10,7 @@ Vin vin 0 {vdd}
 * The operating point settles the loop at 0.1 mA, and the step starts after 20 us more.
 Iload vout 0 pwl(0 0.1m 20u 0.1m 25u 1m 55u 1m 60u 0.1m)
 
-Xdut vin 0 vref fb fb vout cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp pretrimo_core
+Xdut vin 0 vref fb fb ffen vout cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp pretrimo_core
 
 .nodeset v(vout)=1.2
 

@@ -17,7 +17,7 @@ Iprobe 0 fb dc 0 ac 0
 * LOAD
 Iload vout 0 {iload}
 
-Xdut vin 0 vref fb fbin vout cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp pretrimo_core
+Xdut vin 0 vref fb fbin ffen vout cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp pretrimo_core
 
 .nodeset v(vout)=1.2
 

@@ -9,7 +9,7 @@ Vin vin 0 dc {vdd} ac 1
 * LOAD
 Iload vout 0 1m
 
-Xdut vin 0 vref fb fb vout cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp pretrimo_core
+Xdut vin 0 vref fb fb ffen vout cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp pretrimo_core
 
 .nodeset v(vout)=1.2
 

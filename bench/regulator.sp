@@ -21,12 +21,18 @@ Rclk clksrc clk 100
 Vrst rstsrc 0 pwl(0 0 {tcross} 0 {tcross+5n} {vdd})
 Rrst rstsrc rst_n 100
 
+* MODE
+* FFEN is static. Rows that run with ffrc off set ffen to 0.
+.param ffen=1
+Vffen ffensrc 0 pwl(0 0 {tramp} {ffen*vdd})
+Rffen ffensrc ffen 100
+
 * LOAD
 * A resistor, never a current sink: the pass device is off during calibration.
 Vsense vout vload 0
 Rload vload 0 {1.2/iload}
 
-Xdut vin 0 vref clk rst_n vout pretrimo
+Xdut vin 0 vref clk rst_n ffen vout pretrimo
 
 .tran 20n 80u
 

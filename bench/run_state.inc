@@ -16,3 +16,9 @@ Rtrim2 low trim2 100
 Rtrim1 low trim1 100
 Rtrim0 low trim0 100
 Ccmp cmp 0 5f
+
+* MODE
+* FFEN is static. Rows that run with ffrc off set ffen to 0.
+.param ffen=1
+Vffen ffensrc 0 {ffen*vdd}
+Rffen ffensrc ffen 100

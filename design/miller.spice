@@ -1,7 +1,7 @@
 .subckt miller G VOUT VSS
 
 * NULLING RESISTOR
-XRZ G Z VSS sky130_fd_pr__res_high_po w=2.85 l=25 $ 3.0 kohm, 2.7x 1/gm of the pass device at 50 uA, 2.3x at ff hot
+XRZ G Z VSS sky130_fd_pr__res_high_po w=2.85 l=41 $ 5.0 kohm, 4.5x 1/gm of the pass device at 50 uA; 13.5 dB of gain margin at 2 mA
 
 * COMPENSATION CAPACITOR
 * 36 units of 30 x 30 um, the largest plate that the layout generator draws, for 65 pF and f_u near 315 kHz.

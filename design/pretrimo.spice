@@ -1,9 +1,9 @@
 .include pretrimo_core.spice
 
-.subckt pretrimo VIN VSS VREF CLK RST_N VOUT
+.subckt pretrimo VIN VSS VREF CLK RST_N FFEN VOUT
 
 * ANALOG CORE
-Xcore VIN VSS VREF FB FB VOUT cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp pretrimo_core
+Xcore VIN VSS VREF FB FB FFEN VOUT cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp pretrimo_core
 
 * CALIBRATION LOGIC
 * d_cosim maps the first node of a list to the MSB: din = {cmp, rst_n, clk}, dout = {done, cal, eq, lclk, trim[5:0]}.

@@ -7,8 +7,9 @@
 .include pass_device.spice
 .include divider.spice
 .include output_cap.spice
+.include ffrc.spice
 
-.subckt pretrimo_core VIN VSS VREF FB FBIN VOUT CAL EQ LCLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP
+.subckt pretrimo_core VIN VSS VREF FB FBIN FFEN VOUT CAL EQ LCLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP
 
 * FIRST STAGE
 Xbias VIN VSS NBIAS bias
@@ -18,6 +19,9 @@ Xdac VIN VSS NBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 D1 O1 trim_dac
 * CALIBRATION
 Xsw VIN VSS CAL EQ O1 G D1 FBIN VREF INP cal_switches
 Xlatch VIN VSS LCLK O1 D1 CMP latch
+
+* SUPPLY RIPPLE CANCELLATION
+Xffrc VIN VSS NBIAS FFEN CAL O1 ffrc
 
 * OUTPUT STAGE
 Xpass VIN G VOUT pass_device

@@ -1,0 +1,62 @@
+.subckt ffrc VIN VSS NBIAS FFEN CAL O1
+
+* CONTROL INVERTERS
+XMcalp calb CAL VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two small switches
+XMcaln calb CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ half the pfet
+XMenp ffenb FFEN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static mode pin
+XMenn ffenb FFEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ half the pfet
+
+* NBIAS GATING
+* NG carries NBIAS while FFEN is high and sits at VSS while it is low. NP follows NG only
+* while CAL is high, so the precharge diode draws nothing in run state.
+XMngp NBIAS FFEN NG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes NBIAS, no DC current
+XMngd NG ffenb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sinks off with FFEN low
+XMnpp NG CAL NP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes NG during calibration
+XMnpd NP calb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the precharge feed off in run state
+
+* BIAS DIODE
+* Mf and Md run at one current density, so gm_d = gm_f/8. The diode's 1/gm_d is the
+* filter's resistor: (Cx + C_gv)/gm_d is matched to Rz Cc, a ratio of capacitors.
+XMd DG DG VIN VIN sky130_fd_pr__pfet_01v8_hvt w=120 l=0.5 nf=12 ad=17.4 as=17.4 pd=126 ps=126 $ an eighth of Mf
+XMdf DG NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half an NBIAS diode, 1 uA
+
+* INJECTION
+* hvt for gm/I near 22 at 8 uA, with a lower Early effect than the standard pfet at L=0.5.
+XMf O1 DG VIN VIN sky130_fd_pr__pfet_01v8_hvt w=960 l=0.5 nf=96 ad=139.2 as=139.2 pd=990 ps=990 $ gm_f near 0.17 mS at 8 uA
+XMs0 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight feed units return I_f
+XMs1 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XMs2 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XMs3 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XMs4 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XMs5 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XMs6 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XMs7 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+
+* FILTER CAPACITOR
+* Switched to DG in run state only. During calibration it hangs on its own precharge diode,
+* so DG sees only capacitance to VIN and Mf's gate follows a ramping or rippling supply.
+XMxn DG calb X VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ well under 1/gm_d in series with Cx
+XMxp DG CAL X VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the range at ss where DG is low
+XCX0 X VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX1 X VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX2 X VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX3 X VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX4 X VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* PRECHARGE
+* A copy of Md holds Cx at DG's voltage while CAL is high, so closing the switch moves DG by
+* only the diodes' mismatch.
+XMp DP DP VIN VIN sky130_fd_pr__pfet_01v8_hvt w=120 l=0.5 nf=12 ad=17.4 as=17.4 pd=126 ps=126 $ copy of Md
+XMpf DP NP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA during calibration only
+XMqn DP CAL X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, settles Cx within a cycle
+XMqp DP calb X VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
+
+* FFEN LOW
+XMoff DG FFEN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mf's gate to VIN, no current drawn
+
+* WIRING
+Cw_dg DG VSS 20f
+Cw_x X VSS 10f
+Cw_ng NG VSS 5f
+
+.ends ffrc
