@@ -1,0 +1,31 @@
+.control
+op
+let ffrc_current_ua = -i(vin) * 1e6 - 2
+print ffrc_current_ua
+
+ac dec 50 1k 100meg
+let w = 2 * pi * frequency
+let injection = i(vo1)
+let injection_mag = mag(injection)
+let phase_deg = 180 / pi * cph(injection)
+
+* MILLER BRANCH
+* Rz from its own source, Cc as 36 units of the one measured.
+let rz = real(1 / i(vrz))
+let cc = 36 * imag(-i(vcc)) / w
+let rz_abs = abs(rz[0])
+let cc_abs = abs(cc[0])
+
+* MATCH
+* At 10 kHz the injection is s K Cx, to be set against s Cc. Well above the corner it is
+* gm_f Cx/(Cx + C_gv), to be set against 1/Rz. Mf's own output conductance gives a real part
+* at low frequency, so the corner is where the phase falls back through 45 deg.
+meas ac y_10k find injection_mag at=10k
+meas ac y_4m find injection_mag at=4meg
+let ffrc_lf_match = y_10k / (2 * pi * 10e3 * cc_abs)
+let ffrc_hf_match = y_4m * rz_abs
+meas ac corner_hz when phase_deg=45 fall=1
+let ffrc_corner_khz = corner_hz / 1e3
+let branch_corner_khz = 1 / (2 * pi * rz_abs * cc_abs) / 1e3
+print ffrc_lf_match ffrc_hf_match ffrc_corner_khz branch_corner_khz
+.endc
