@@ -130,13 +130,14 @@ proc passives {pass} {
 }
 
 # FIRST STAGE
-# error_amp with its bias and the trim DAC, INN at VREF and O1 held by a source. The current
-# into that source is the stage's output current: gm1 from +-1 mV at the input, r1 from +-10 mV
-# at O1, the tail from +-0.3 V, and c_o1 at 100 kHz.
+# error_amp with its bias, the trim DAC and ffrc in run state, INN at VREF and O1 held by a
+# source. The current into that source is the stage's output current: gm1 from +-1 mV at the
+# input, r1 from +-10 mV at O1, the tail from +-0.3 V, and c_o1 at 100 kHz.
 proc stage_netlist {vo1 code} {
     set body "Vin vin 0 {vdd}\nXbias vin 0 nbias bias\n"
     append body "Xamp vin 0 inp inn o1 d1 nbias error_amp\n"
     append body "Xdac vin 0 nbias trim5 trim4 trim3 trim2 trim1 trim0 d1 o1 trim_dac\n"
+    append body "Xffrc vin 0 nbias ffen cal o1 ffrc\nVffen ffen 0 {vdd}\nVcal cal 0 0\n"
     append body "Vinn inn 0 1.0\nVinp inp 0 1.0\nVo1 o1 0 $vo1 ac 1\n"
     for {set bit 5} {$bit >= 0} {incr bit -1} {
         set level [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]

@@ -8,7 +8,7 @@ Pretrimo power-up, calibration and regulation
 .param clock_high={vdd}
 
 * SUPPLY AND REFERENCE
-Vin vin 0 pwl(0 0 {tramp} {vdd})
+Vin vramp 0 pwl(0 0 {tramp} {vdd})
 Vrefsrc refsrc 0 1.0
 Rref refsrc vref 10k
 Cref vref 0 2p
@@ -20,6 +20,11 @@ Vclk clksrc 0 pulse(0 {clock_high} 0.5u 5n 5n 495n 1u)
 Rclk clksrc clk 100
 Vrst rstsrc 0 pwl(0 0 {tcross} 0 {tcross+5n} {vdd})
 Rrst rstsrc rst_n 100
+
+* RIPPLE DURING CALIBRATION
+* A sine of {ripple} at 1 MHz rides on VIN from the release of RST_N until CAL falls.
+.param ripple=0
+Bripple vin vramp v = {ripple} * sin(2 * pi * 1e6 * (time - {tcross})) * (time > {tcross}) * (v(xdut.cal) > {vdd / 2})
 
 * MODE
 * FFEN is static. Rows that run with ffrc off set ffen to 0.

@@ -39,3 +39,8 @@ Rbottom FB VSS 250k
 .subckt output_cap VOUT VSS
 Cout VOUT VSS 400p
 .ends output_cap
+
+* ffrc draws no DC current at O1 here, so the first stage keeps its known values
+.subckt ffrc VIN VSS NBIAS FFEN CAL O1
+Ropen O1 VSS 1e15
+.ends ffrc
