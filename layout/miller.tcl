@@ -40,14 +40,14 @@ draw metal3 $cap_left $plate_bottom $cap_right $plate_top
 set corner_x [format %.3fum [expr {$cap_left - 8.0}]]
 set corner_y [format %.3fum [expr {$cap_bottom + 1.0}]]
 box $corner_x $corner_y $corner_x $corner_y
-magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 XRZ w 2.85 l 25 guard 1 viagb 100
+magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 XRZ w 2.85 l 41 guard 1 viagb 100
 select cell XRZ
 lassign [box values] res_left res_bottom res_right res_top
 select clear
 set res_x [expr {($res_left + $res_right) / 2.0}]
 set res_y [expr {($res_bottom + $res_top) / 2.0}]
-set contact_y 13.5
-set ring_y 15.145
+set contact_y 21.5
+set ring_y 23.145
 
 # Z: metal4 bus on the top-plate stubs, reached from the resistor through a via stack
 draw metal4 [expr {$res_x - 1.5}] $bus_bottom $cap_right $bus_top
