@@ -54,9 +54,4 @@ XMqp DP calb X VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * FFEN LOW
 XMoff DG FFEN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mf's gate to VIN, no current drawn
 
-* WIRING
-Cw_dg DG VSS 20f
-Cw_x X VSS 10f
-Cw_ng NG VSS 5f
-
 .ends ffrc
