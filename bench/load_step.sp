@@ -8,7 +8,11 @@ Vin vin 0 {vdd}
 
 * LOAD STEP
 * The operating point settles the loop at 0.1 mA, and the step starts after 20 us more.
-Iload vout 0 pwl(0 0.1m 20u 0.1m 25u 1m 55u 1m 60u 0.1m)
+* Both parts are conductances, 0.1 mA and 0.9 mA at 1.2 V, so neither can pull VOUT below
+* ground. pwl() in a B source extends its last segment, so a last point at 1 s holds the
+* step at zero after the release.
+Rload vout 0 12k
+Bstep vout 0 i = v(vout) * pwl(time, 0, 0, 20u, 0, 25u, 0.75m, 55u, 0.75m, 60u, 0, 1, 0)
 
 Xdut vin 0 vref fb fb vout cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp pretrimo_core
 

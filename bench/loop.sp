@@ -15,7 +15,9 @@ Vprobe fbin fb dc 0 ac 1
 Iprobe 0 fb dc 0 ac 0
 
 * LOAD
-Iload vout 0 {iload}
+* A resistor, so that the operating point cannot settle with the pass device off and VOUT
+* pulled below ground.
+Rload vout 0 {1.2/iload}
 
 Xdut vin 0 vref fb fbin vout cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp pretrimo_core
 
