@@ -8,7 +8,8 @@ Vout VOUT VSS pwl(0 1.2 5u 1.2 7u 1.3 12u 1.203 20u 1.203 23u 1.263 30u 1.188 40
 .ends pretrimo_core
 
 Vin vin 0 {vdd}
-Iload vout 0 pwl(0 0.1m 20u 0.1m 25u 1m 55u 1m 60u 0.1m)
+Rload vout 0 12k
+Bstep vout 0 i = v(vout) * pwl(time, 0, 0, 20u, 0, 25u, 0.75m, 55u, 0.75m, 60u, 0, 1, 0)
 Xdut vin 0 vref fb fb vout cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp pretrimo_core
 
 .include ../../bench/load_step_measures.inc

@@ -19,7 +19,7 @@ Cload FBIN VSS 2p
 Vout VOUT VSS 1.2
 .ends pretrimo_core
 
-Iload vout 0 {iload}
+Rload vout 0 {1.2/iload}
 Xdut vin 0 vref fb fb vout cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp pretrimo_core
 
 .include ../../bench/loop_measures.inc

@@ -21,7 +21,7 @@ Vout VOUT VSS 1.2
 
 Vprobe fbin fb dc 0 ac 1
 Iprobe 0 fb dc 0 ac 0
-Iload vout 0 {iload}
+Rload vout 0 {1.2/iload}
 Xdut vin 0 vref fb fbin vout cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp pretrimo_core
 
 .include ../../bench/loop_measures.inc

@@ -3,8 +3,10 @@ Noise measures on a known network: 4 kohm into 0.3979 nF, the same pole
 
 * KNOWN NETWORK
 * Twice the density of 1 kohm at every frequency.
+* Vdrop, noiseless, puts VOUT at 1.2 V at DC.
 .subckt pretrimo_core VIN VSS VREF FB FBIN VOUT CAL EQ LCLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP
-Rseries VIN VOUT 4k
+Vdrop VIN drop 0.6
+Rseries drop VOUT 4k
 Cout VOUT VSS 0.39789n
 .ends pretrimo_core
 

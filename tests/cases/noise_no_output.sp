@@ -3,8 +3,10 @@ Noise measures on a known network: VOUT missing
 
 * KNOWN NETWORK
 * 4kTR of 1 kohm at 27 C is 4.0713 nV/rtHz below the pole and 2.8789 at 100 kHz.
+* Vdrop, noiseless, puts VOUT at 1.2 V at DC.
 .subckt pretrimo_core VIN VSS VREF FB FBIN VOUT CAL EQ LCLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP
-Rseries VIN out 1k
+Vdrop VIN drop 0.6
+Rseries drop out 1k
 Cout out VSS 1.5915n
 .ends pretrimo_core
 

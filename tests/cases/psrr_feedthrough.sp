@@ -2,15 +2,16 @@ Supply rejection measures on a known network: divider of 20 with capacitive feed
 .param vdd=1.8
 
 * KNOWN NETWORK
-* VOUT/VIN = 1k (1 + s 19k Cfeed) / (1k (1 + s 19k Cfeed) + 19k), 25.96 dB at 10 kHz and 5.78 dB at 1 MHz
+* VOUT/VIN = 1k (1 + s 19k Cfeed) / (1k (1 + s 19k Cfeed) + 19k), 25.96 dB at 10 kHz and 5.78 dB at 1 MHz.
+* Vlow, with no AC, puts VOUT at 0.09 V + 0.95 Vlow at DC.
 .subckt pretrimo_core VIN VSS VREF FB FBIN VOUT CAL EQ LCLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP
 Rtop VIN VOUT 19k
 Cfeed VIN VOUT 100p
-Rbottom VOUT VSS 1k
+Rbottom VOUT low 1k
+Vlow low VSS {1.11/0.95}
 .ends pretrimo_core
 
 Vin vin 0 dc {vdd} ac 1
-Iload vout 0 1m
 Xdut vin 0 vref fb fb vout cal eq lclk trim5 trim4 trim3 trim2 trim1 trim0 cmp pretrimo_core
 
 .include ../../bench/psrr_measures.inc

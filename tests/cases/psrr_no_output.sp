@@ -2,10 +2,12 @@ Supply rejection measures on a known network: VOUT missing
 .param vdd=1.8
 
 * KNOWN NETWORK
-* VOUT/VIN = 1/20 / (1 + s C (19k||1k)), 26.055 dB at 10 kHz and 45.12 dB at 1 MHz
+* VOUT/VIN = 1/20 / (1 + s C (19k||1k)), 26.055 dB at 10 kHz and 45.12 dB at 1 MHz. Vlow, with
+* no AC, puts VOUT at 0.09 V + 0.95 Vlow at DC.
 .subckt pretrimo_core VIN VSS VREF FB FBIN VOUT CAL EQ LCLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP
 Rtop VIN out 19k
-Rbottom out VSS 1k
+Rbottom out low 1k
+Vlow low VSS {1.11/0.95}
 Cout out VSS 1.5n
 .ends pretrimo_core
 
