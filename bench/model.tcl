@@ -57,37 +57,61 @@ proc finite {value} {
 proc high {} { return $::env(SIGNOFF_VDD) }
 
 # PASS DEVICE DC
-# A servo on the gate holds VOUT at the target while a source draws the current, so each
-# instance finds its gate voltage in one operating point. gm comes from a 1% current step and
-# gds from a 10 mV step of VOUT at the same current.
+# A servo on the gate holds VOUT at the target while a resistor draws the current there, so
+# each instance finds its gate voltage in one operating point. gm comes from a 1% current step
+# and gds from a 10 mV step of VOUT at the same current. The loads are resistors, because an
+# ideal sink lets the operating point settle with the pass device off, and a VOUT more than 1%
+# off its target stops the bench.
+proc check_servo {readings points} {
+    foreach {tag current target} $points {
+        set vout [dict get $readings v(vout_$tag)]
+        if {abs($vout - $target) > 0.01 * $target} {
+            error "model: the pass device servo left VOUT at $vout V against $target V ($tag)"
+        }
+    }
+}
+
 proc pass_dc {} {
-    set body "Vin vin 0 {vdd}\nVbias bias 0 {vdd - 0.8}\n"
-    foreach {tag current target} {
+    set points {
         lo 1e-4 1.2  lo_step 1.01e-4 1.2  lo_vout 1e-4 1.21
         hi 1e-3 1.2  hi_step 1.01e-3 1.2  hi_vout 1e-3 1.21
-    } {
+    }
+    set body "Vin vin 0 {vdd}\nVbias bias 0 {vdd - 0.8}\n"
+    set load [dict create]
+    foreach {tag current target} $points {
+        dict set load $tag [expr {$target / $current}]
         append body "Xpass_$tag vin g_$tag vout_$tag pass_device\n"
-        append body "Iload_$tag vout_$tag 0 $current\n"
+        append body "Rload_$tag vout_$tag 0 [dict get $load $tag]\n"
         append body "Vtarget_$tag target_$tag 0 $target\n"
         append body "Eservo_$tag g_$tag bias vout_$tag target_$tag 1000\n"
     }
     append body ".control\nop\n"
-    foreach tag {lo lo_step lo_vout hi hi_step hi_vout} {
+    foreach tag [dict keys $load] {
         append body "print v(g_$tag) v(vout_$tag)\n"
     }
     append body ".endc\n"
     set names {}
-    foreach tag {lo lo_step lo_vout hi hi_step hi_vout} {
+    foreach tag [dict keys $load] {
         lappend names v(g_$tag) v(vout_$tag)
     }
     set v [spice pass_dc $body $names]
 
+    check_servo $v $points
+    set drawn [dict create]
+    foreach {tag current target} $points {
+        dict set drawn $tag [expr {[dict get $v v(vout_$tag)] / [dict get $load $tag]}]
+    }
+
+    # The currents are read at the servoed VOUT, not at the target.
     set result [dict create]
-    foreach level {lo hi} current {1e-4 1e-3} {
+    foreach level {lo hi} {
         set vg [dict get $v v(g_$level)]
-        set gm [expr {0.01 * $current / ($vg - [dict get $v v(g_${level}_step)])}]
+        set current [dict get $drawn $level]
+        set step [expr {[dict get $drawn ${level}_step] - $current}]
+        set gm [expr {$step / ($vg - [dict get $v v(g_${level}_step)])}]
         set dvsd [expr {[dict get $v v(vout_$level)] - [dict get $v v(vout_${level}_vout)]}]
-        set gds [expr {$gm * ([dict get $v v(g_${level}_vout)] - $vg) / $dvsd}]
+        set shift [expr {[dict get $drawn ${level}_vout] - $current}]
+        set gds [expr {($shift + $gm * ([dict get $v v(g_${level}_vout)] - $vg)) / $dvsd}]
         if {$gm <= 0 || $gds <= 0} {
             error "model: pass device at $current A gave gm $gm and gds $gds"
         }

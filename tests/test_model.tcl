@@ -44,6 +44,21 @@ set env(SIGNOFF_NETLIST) [file join $cases model_missing.params]
 test broken-netlist {} {catch {characterise}} 1
 set env(SIGNOFF_NETLIST) [file join $cases model_ideal_cells.spice]
 
+# SERVO CHECK
+# 1% of 1.2 V is 12 mV.
+set servo_points {hi 1e-3 1.2}
+test servo-inside {} {catch {check_servo {v(vout_hi) 1.19} $servo_points}} 0
+test servo-low {} {catch {check_servo {v(vout_hi) 1.185} $servo_points}} 1
+test servo-high {} {catch {check_servo {v(vout_hi) 1.215} $servo_points}} 1
+test servo-false-state {} {catch {check_servo {v(vout_hi) -27.5} $servo_points}} 1
+
+# A pass device that cannot reach 1.01 mA stops the bench at its servo.
+set env(SIGNOFF_NETLIST) [file join $cases model_pass_limited.spice]
+test servo-pass-limited {} {
+    list [catch {pass_dc} message] [string match {*left VOUT at 1.18* against 1.2 V (hi_step)} $message]
+} {1 1}
+set env(SIGNOFF_NETLIST) [file join $cases model_ideal_cells.spice]
+
 # READINGS
 test readings-known {} {
     readings "cc = 6.5e-11\n  rz = 3000\nv(d1) = 0.8" {rz cc v(d1)} test
