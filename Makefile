@@ -62,9 +62,12 @@ corners: rtl
 
 # CROSSINGS
 # Each bench once at every crossing of crossings/pretrimo_crossings.toml, then the regulator's
-# 30 mismatch samples at ss and ff. A run that fails is reported and the rest go on.
+# 30 mismatch samples at ss and ff, and the psrr and loop benches' 30 samples at ss, ff and
+# ff_1v7_hot_high, the crossing with the lowest PSRR. A run that fails is reported and the rest
+# go on. The sampled psrr and loop runs keep their logs in build/crossings.
 CROSSINGS := ff_1v7_hot_low ff_1v7_hot_high ss_1v7_cold_low ff_1v95_hot_high ss_1v95_hot
 CROSSING_BENCHES := regulator load_step psrr loop bias_start
+SAMPLED_CORNERS := ss ff ff_1v7_hot_high
 
 crossings: rtl layout
 	@mkdir -p build/crossings
@@ -80,6 +83,13 @@ crossings: rtl layout
 	for corner in ss ff; do \
 	    $(SIGNOFF) sim $(CONFIG) regulator --corner $$corner --at iload=1e-3 --samples 30 \
 	        || failed="$$failed regulator-30@$$corner"; \
+	done; \
+	for corner in $(SAMPLED_CORNERS); do \
+	    for bench in psrr loop; do \
+	        $(SIGNOFF) sim crossings/pretrimo_crossings.toml $$bench --corner $$corner --samples 30 \
+	            --out build/crossings/$$bench-$$corner-30 \
+	            || failed="$$failed $$bench-30@$$corner"; \
+	    done; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
 
