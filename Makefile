@@ -64,7 +64,8 @@ corners: rtl
 # Each bench once at every crossing of crossings/pretrimo_crossings.toml, then the regulator's
 # 30 mismatch samples at ss and ff, and the psrr and loop benches' 30 samples at ss, ff and
 # ff_1v7_hot_high, the crossing with the lowest PSRR. A run that fails is reported and the rest
-# go on. The sampled psrr and loop runs keep their logs in build/crossings.
+# go on. The sampled psrr and loop runs keep their logs in build/crossings. Without --at the
+# loop's samples run only at the deck's own 50 uA, so both loads of the row phase_margin are named.
 CROSSINGS := ff_1v7_hot_low ff_1v7_hot_high ss_1v7_cold_low ff_1v95_hot_high ss_1v95_hot
 CROSSING_BENCHES := regulator load_step psrr loop bias_start
 SAMPLED_CORNERS := ss ff ff_1v7_hot_high
@@ -85,11 +86,12 @@ crossings: rtl layout
 	        || failed="$$failed regulator-30@$$corner"; \
 	done; \
 	for corner in $(SAMPLED_CORNERS); do \
-	    for bench in psrr loop; do \
-	        $(SIGNOFF) sim crossings/pretrimo_crossings.toml $$bench --corner $$corner --samples 30 \
-	            --out build/crossings/$$bench-$$corner-30 \
-	            || failed="$$failed $$bench-30@$$corner"; \
-	    done; \
+	    $(SIGNOFF) sim crossings/pretrimo_crossings.toml psrr --corner $$corner --samples 30 \
+	        --out build/crossings/psrr-$$corner-30 \
+	        || failed="$$failed psrr-30@$$corner"; \
+	    $(SIGNOFF) sim crossings/pretrimo_crossings.toml loop --corner $$corner --samples 30 \
+	        --at iload=5e-5,2e-3 --out build/crossings/loop-$$corner-30 \
+	        || failed="$$failed loop-30@$$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
 
