@@ -199,3 +199,35 @@ Each was run with ``signoff sim`` on one bench at one corner. "Schematic" runs w
      - calibration_us = 11.62 with the clock at X at 25.503 us (two bridge thresholds); 12.62, trim_code = 31, startup_us = 21.11 with one threshold
 
 R1 now keeps 3.75 us of margin at ss, 1 mA with the four blocks extracted, above the 3 us that would call for the BOOST phase, so none was added.
+
+Review of the signed-off tree
+-----------------------------
+
+The signed-off tree was run again beyond CI, with 30 mismatch samples of the psrr and loop benches at tt, ss, ff and ff_1v7_hot_high, of the regulator at ss and of the trim DAC, all with error_amp, trim_dac, miller and pass_device extracted. CI runs no samples of the psrr and loop benches, so it never saw R19. R19, R20 and R22 below come from those runs. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 34 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R19
+     - False operating point. The psrr, loop, noise and load step benches loaded VOUT with an ideal current source, which lets the DC solution settle with the pass device off and VOUT tens of volts below ground. psrr with 30 samples at ff read psrr_10k as low as 6.2 dB. At ff_1v7_hot_high 4 of 30 samples read 7.0 dB with VOUT = -27.5 V at the operating point, and loop at 2 mA voided 7 of 30 runs with VOUT = -47 V. With a 1.2 kohm resistor in place of the 1 mA sink the same 30 samples converged (26.72 to 27.45 dB).
+     - the rows psrr_10k and phase_margin could be judged on a false state
+     - Every bench loads VOUT with a resistor of 1.2 V / iload (1 mA in psrr and noise). The load step keeps 12 kohm for its 0.1 mA and adds the 0.9 mA step as a conductance that ramps from zero with the same 5 us edges. psrr, loop, load_step and noise print vout_op_v at the operating point and quit with status 1, before any figure, when VOUT is missing or more than 12 mV from 1.2 V. signoff counts such a run as failed and its rows as not measured. The model bench's pass-device servo loads each output with a resistor and stops when a VOUT is more than 1% off its target.
+     - psrr, 30 samples: at ff_1v7_hot_high 31 runs, none void, vout_op_v 1.1952 to 1.2006 V, psrr_10k_db 26.72 to 27.45; at ff 31 runs, none void, vout_op_v 1.1964 to 1.2018 V, psrr_10k_db 30.56 to 31.17. loop, 30 samples at 50 uA and at 2 mA: at ff_1v7_hot_high 62 runs, none void, vout_op_v 1.1944 to 1.2035 V, phase_margin_deg 70.87 at worst, gain_margin_db 16.81 at worst (2 mA); at ff 62 runs, none void, vout_op_v 1.1956 to 1.2047 V, phase_margin_deg 64.09, gain_margin_db 17.57. The former sink decks with the new check fail the same 4 psrr and 7 loop samples at ff_1v7_hot_high (VOUT -27.55 V and -47.1 V). Tests of the four measures on a recorded false operating point (VOUT = -27.5 V) and at 1.19, 1.185 and 1.215 V.
+   * - R20
+     - PSRR margin under mismatch: 27.07 to 28.21 dB over 30 samples at ss and 26.72 dB at worst over 30 at ff_1v7_hot_high (resistor load), against 26 dB.
+     - thinnest binding margin, 0.72 dB
+     - ``make crossings`` runs psrr and loop with 30 samples at ss, ff and ff_1v7_hot_high, the loop at 50 uA and 2 mA, and fails on any void run. The project row on psrr_10k with 30 samples at typical in CI is added separately, as is ffrc, the plan's repair of the margin itself.
+     - ``make crossings`` (not yet run in full). psrr at ff_1v7_hot_high with 30 samples: psrr_10k_db 26.72 to 27.45, worst in sample 14.
+   * - R22
+     - The block row dac_dnl ran without mismatch and read 0.003 LSB. With 30 samples at tt it reads 0.05 to 0.29 LSB.
+     - weak row
+     - ``samples = 30`` on dac_dnl in signoff/trim_dac.toml.
+     - ``signoff run signoff/trim_dac.toml``: dac_dnl 0.0485 to 0.2929 LSB over 30 samples at tt (worst in sample 16), SIGNOFF PASS.
+
+The resistor is a different small-signal load from the ideal sink. At ff_1v7_hot_high, 2 mA, nominal, the loop moves from 107.44 to 106.41 degrees of phase margin and from 16.22 to 17.18 dB of gain margin, and psrr_10k_db from 26.98 to 26.99. The load step's 0.9 mA now scales with VOUT, so its undershoot at tt falls from 26.49 to 25.89 mV.
