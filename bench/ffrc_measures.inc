@@ -6,7 +6,8 @@ print ffrc_current_ua
 ac dec 50 1k 100meg
 let w = 2 * pi * frequency
 let injection = i(vo1)
-let injection_mag = mag(injection)
+let injection_in_phase = real(injection)
+let injection_quadrature = imag(injection)
 let phase_deg = 180 / pi * cph(injection)
 
 * MILLER BRANCH
@@ -17,15 +18,23 @@ let rz_abs = abs(rz[0])
 let cc_abs = abs(cc[0])
 
 * MATCH
-* At 10 kHz the injection is s K Cx, to be set against s Cc. Well above the corner it is
-* gm_f Cx/(Cx + C_gv), to be set against 1/Rz. Mf's own output conductance gives a real part
-* at low frequency, so the corner is where the phase falls back through 45 deg.
-meas ac y_10k find injection_mag at=10k
-meas ac y_4m find injection_mag at=4meg
+* At 10 kHz the injection is s K Cx, to be set against s Cc, and well above the corner it is
+* gm_f Cx/(Cx + C_gv), to be set against 1/Rz. Each is taken in its own phase, so an injection
+* of the wrong sign reads negative. Mf's output conductance adds a real part at low frequency,
+* so the corner is where the phase falls back through 45 deg.
+meas ac y_10k find injection_quadrature at=10k
+meas ac y_4m find injection_in_phase at=4meg
+if abs(y_4m) < 1e-9
+  echo "ffrc: no injection into O1"
+  quit 1
+end
 let ffrc_lf_match = y_10k / (2 * pi * 10e3 * cc_abs)
 let ffrc_hf_match = y_4m * rz_abs
+print ffrc_lf_match ffrc_hf_match
+
+* CORNER
 meas ac corner_hz when phase_deg=45 fall=1
 let ffrc_corner_khz = corner_hz / 1e3
 let branch_corner_khz = 1 / (2 * pi * rz_abs * cc_abs) / 1e3
-print ffrc_lf_match ffrc_hf_match ffrc_corner_khz branch_corner_khz
+print ffrc_corner_khz branch_corner_khz
 .endc

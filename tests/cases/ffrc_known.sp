@@ -1,0 +1,30 @@
+FFRC measures on a known network: a 0.2 mS transconductance behind a 200 ns high-pass
+.param vdd=1.8
+
+* KNOWN NETWORK
+* The stand-in draws 10 uA from VIN and injects gm v s RC/(1 + s RC) into O1, with gm
+* 0.2 mS and RC 200 ns. With Rz 5 kohm and Cc 36 x 1.8 pF: lf_match = gm RC/Cc = 0.6173,
+* hf_match from the in-phase part at 4 MHz = gm Rz (w RC)^2/(1 + (w RC)^2) = 0.96193, corner 795.8 kHz, branch corner 491.2 kHz.
+.subckt ffrc VIN VSS NBIAS FFEN CAL O1
+Rdc VIN VSS 180k
+Ecopy copy VSS VIN VSS 1
+Chp copy hp 20p
+Rhp hp VSS 10k
+Gf VSS O1 hp VSS 0.2m
+.ends ffrc
+
+Vin vin 0 dc {vdd} ac 1
+Ibias vin nbias 2u
+Rbias nbias 0 300k
+Vffen ffen 0 {vdd}
+Vcal cal 0 0
+Vo1 o1 0 0.95
+Vrz rzin 0 dc 0 ac 1
+Rz rzin 0 5k
+Vcc ccin 0 dc 0 ac 1
+Cunit ccin 0 1.8p
+
+Xdut vin 0 nbias ffen cal o1 ffrc
+
+.include ../../bench/ffrc_measures.inc
+.end
