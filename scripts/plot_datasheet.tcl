@@ -9,12 +9,13 @@ cd $root
 file mkdir $work $images
 
 # RUNS
-# Extracted error_amp, trim_dac, miller and pass_device, as in signoff/pretrimo.toml.
+# The drawn blocks extracted, as in signoff/pretrimo.toml. psrr runs with FFEN high and low.
 set runs {
     regulator {regulator --corner tt --at iload=1e-3 --samples 0}
     model     {model --corner tt}
-    psrr      {psrr --corner tt,ss,ff}
+    psrr      {psrr --corner tt,ss,ff --at ffen=0,1 --samples 0}
     loop      {loop --corner tt --at iload=5e-5,2e-3}
+    line_step {line_step load_step --corner tt}
 }
 foreach {name arguments} $runs {
     if {[catch {exec signoff sim signoff/pretrimo.toml {*}$arguments --out [file join $work $name] \
@@ -77,16 +78,34 @@ plot '$transistors' using (\$1*1e6):2 with lines title 'transistors', \
 
 # PSRR
 set curves {}
-foreach corner {tt ss ff} {
-    lappend curves "'[data psrr psrr $corner psrr_wave.txt]' using 1:2 with lines title '$corner'"
+foreach corner {tt ss ff} color {#1f77b4 #d62728 #2ca02c} {
+    foreach mode {1 0} label {{FFEN high} {FFEN low}} dash {1 2} {
+        set file [data psrr psrr ${corner}_ffen_$mode psrr_wave.txt]
+        lappend curves "'$file' using 1:2 with lines lc rgb '$color' dashtype $dash title '$corner, $label'"
+    }
 }
 gnuplot "$style
 set output '$images/psrr.png'
+set key bottom left
 set title 'PSRR, 1 mA, run state (psrr, extracted core)'
 set logscale x
 set xlabel 'frequency (Hz)'
 set ylabel 'PSRR (dB)'
 plot [join $curves ,]
+"
+
+# LINE STEP AND LOAD RELEASE
+set line [data line_step line_step tt line_step_wave.txt]
+gnuplot "$style
+set output '$images/line_step.png'
+set title 'VIN 1.7 to 1.95 V and back, 1 us edges, 1 mA, tt (line_step, extracted core)'
+set xlabel 'time (us)'
+set ylabel 'VOUT (V)'
+set y2label 'VIN (V)'
+set y2tics
+set xrange \[10:100\]
+plot '$line' using (\$1*1e6):4 with lines title 'VOUT', \
+     '' using (\$1*1e6):2 axes x1y2 with lines lc rgb 'gray' title 'VIN'
 "
 
 # LOOP GAIN AND PHASE
