@@ -1,7 +1,8 @@
 .control
 op
 let ffrc_current_ua = -i(vin) * 1e6 - 2
-print ffrc_current_ua
+let ffrc_o1_ua = i(vo1) * 1e6
+print ffrc_current_ua ffrc_o1_ua
 
 ac dec 50 1k 100meg
 let w = 2 * pi * frequency

@@ -18,19 +18,19 @@ XMnpd NP calb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * Mf and Md run at one current density, so gm_d = gm_f/8. The diode's 1/gm_d is the
 * filter's resistor: (Cx + C_gv)/gm_d is matched to Rz Cc, a ratio of capacitors.
 XMd DG DG VIN VIN sky130_fd_pr__pfet_01v8_hvt w=120 l=0.5 nf=12 ad=17.4 as=17.4 pd=126 ps=126 $ an eighth of Mf
-XMdf DG NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half an NBIAS diode, 1 uA
+XMdf DG NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ 1 uA; 13.6 um2 keeps the sink-feed mismatch near 1 mV at the input
 
 * INJECTION
 * hvt for gm/I near 22 at 8 uA, with a lower Early effect than the standard pfet at L=0.5.
 XMf O1 DG VIN VIN sky130_fd_pr__pfet_01v8_hvt w=960 l=0.5 nf=96 ad=139.2 as=139.2 pd=990 ps=990 $ gm_f near 0.17 mS at 8 uA
-XMs0 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight feed units return I_f
-XMs1 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XMs2 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XMs3 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XMs4 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XMs5 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XMs6 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XMs7 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XMs0 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ eight feed units return I_f
+XMs1 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ unit
+XMs2 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ unit
+XMs3 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ unit
+XMs4 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ unit
+XMs5 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ unit
+XMs6 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ unit
+XMs7 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ unit
 
 * FILTER CAPACITOR
 * Switched to DG in run state only. During calibration it hangs on its own precharge diode,
@@ -47,7 +47,7 @@ XCX4 X VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * A copy of Md holds Cx at DG's voltage while CAL is high, so closing the switch moves DG by
 * only the diodes' mismatch.
 XMp DP DP VIN VIN sky130_fd_pr__pfet_01v8_hvt w=120 l=0.5 nf=12 ad=17.4 as=17.4 pd=126 ps=126 $ copy of Md
-XMpf DP NP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA during calibration only
+XMpf DP NP VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ copy of the feed, on during calibration only
 XMqn DP CAL X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, settles Cx within a cycle
 XMqp DP calb X VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
 

@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] figures.tcl]
 # lf_match 0.6173 and hf_match 0.9619 differ, so swapped frequencies or phases show.
 set known [figures ffrc known]
 test known-current {10 uA from VIN, the bench's 2 uA bias taken off} {near [dict get $known ffrc_current_ua] 10.0 0.001} 1
+test known-o1 {the DC difference of Mf and the sink} {near [dict get $known ffrc_o1_ua] 0.5 0.001} 1
 test known-lf {} {near [dict get $known ffrc_lf_match] 0.6173 0.001} 1
 test known-hf {} {near [dict get $known ffrc_hf_match] 0.9619 0.001} 1
 test known-corner {} {near [dict get $known ffrc_corner_khz] 795.8 1.0} 1

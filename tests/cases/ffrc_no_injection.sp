@@ -2,11 +2,14 @@ FFRC measures on a known network: the injection lands on a node other than O1
 .param vdd=1.8
 
 * KNOWN NETWORK
-* The stand-in draws 10 uA from VIN and injects gm v s RC/(1 + s RC) into O1, with gm
-* 0.2 mS and RC 200 ns. With Rz 5 kohm and Cc 36 x 1.8 pF: lf_match = gm RC/Cc = 0.6173,
-* hf_match from the in-phase part at 4 MHz = gm Rz (w RC)^2/(1 + (w RC)^2) = 0.96193, corner 795.8 kHz, branch corner 491.2 kHz.
+* The stand-in draws 10 uA from VIN, pushes 0.5 uA into O1 at DC and injects
+* gm v s RC/(1 + s RC) into O1, with gm 0.2 mS and RC 200 ns. With Rz 5 kohm and Cc
+* 36 x 1.8 pF, lf_match = gm RC/Cc = 0.6173 and the in-phase part at 4 MHz gives
+* hf_match = gm Rz (w RC)^2/(1 + (w RC)^2) = 0.96193. The corner is 795.8 kHz and the
+* branch corner 491.2 kHz.
 .subckt ffrc VIN VSS NBIAS FFEN CAL O1
 Rdc VIN VSS 180k
+Bdc VSS O1 i = 0.5u
 Ecopy copy VSS VIN VSS 1
 Chp copy hp 20p
 Rhp hp VSS 10k
