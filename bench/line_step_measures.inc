@@ -1,17 +1,6 @@
+.include operating_point.inc
 .control
 save v(vout) v(vin)
-
-* OPERATING POINT
-* As in the load step, the run stops before any figure when VOUT is off.
-op
-let vout_ok = 0
-let vout_op_v = v(vout)
-print vout_op_v
-let vout_ok = abs(vout_op_v - 1.2) le 0.012
-if vout_ok eq 0
-  echo "false operating point: VOUT is missing or not within 1% of 1.2 V"
-  quit 1
-end
 
 * STEP UP AND BACK
 tran 10n 100u
