@@ -61,15 +61,24 @@ proc device {name model x y args} {
 # Every device terminal reaches its net on a metal2 drop to its track, or to its row's ring
 # for VIN and VSS. The pfet drops that enter the channel sit in gaps of the nfet row.
 set pfet_x 2.0
-set units_x 8.14
 set nfet_y 35.5
 set pfet_y 53.5
 set channel_y 42.1
 set tracks {X DG DP O1 NG NP CAL calb FFEN ffenb NBIAS}
 set ports {O1 CAL FFEN NBIAS}
-set nfet_ring [list [expr {$units_x - 0.8}] [expr {$nfet_y - 0.6}] 89.6 [expr {$nfet_y + 5.2}]]
 set pfet_ring [list [expr {$pfet_x - 0.6}] [expr {$pfet_y - 0.6}] 116.2 [expr {$pfet_y + 11.6}]]
 set track_ends [dict create]
+
+# nfet row
+# The row start keeps every unit drain and gate drop at least 0.76 um from the pfet drops that
+# come down to a lower track (DP at 44.0, the pfet switches from 103.2), where 0.57 um is needed.
+# Check it again whenever the pitch changes, because a drop on a via2 pad shorts the two nets.
+set unit_w 1.7
+set unit_l 8
+set unit_pitch [expr {$unit_l + 1.0}]
+set units_x 9.79
+set switches_x [expr {$units_x + 12 * $unit_pitch + 1.2}]
+set nfet_ring [list [expr {$units_x - 0.8}] [expr {$nfet_y - 0.6}] [expr {$switches_x + 20.26}] [expr {$nfet_y + 5.2}]]
 
 proc track_y {net} {
     global tracks channel_y
@@ -160,32 +169,37 @@ vwire metal2 $tie_x $tie_y [lindex $nfet_ring 1] 0.26
 via1 $tie_x [lindex $nfet_ring 1]
 
 # NFET UNITS
-# W=1 L=4 at a 5 um pitch: dummy, Mpf, Ms0 to Ms3, Mdf, Ms4 to Ms7, dummy, so that the
-# eight feed units are centred on the diode's copy.
+# Dummy, Mpf, Ms0 to Ms3, Mdf, Ms4 to Ms7, dummy, so that the eight feed units are centred
+# on the diode's copy. The generator draws the diffusion from 0.44 um above the corner and
+# the source and drain columns 0.145 um inside its ends, so the offsets follow W and L.
 set units {
     XDN0 VSS VSS XMpf DP NP XMs0 O1 NG XMs1 O1 NG XMs2 O1 NG XMs3 O1 NG
     XMdf DG NG XMs4 O1 NG XMs5 O1 NG XMs6 O1 NG XMs7 O1 NG XDN1 VSS VSS
 }
 set x $units_x
 foreach {name drain gate} $units {
-    device $name sky130_fd_pr__nfet_01v8 $x $nfet_y w 1 l 4 nf 1 guard 0
-    set middle [expr {$nfet_y + 0.94}]
-    via1 [expr {$x + 0.145}] $middle
-    via1 [expr {$x + 4.435}] $middle
-    drop VSS [expr {$x + 0.145}] $middle
-    drop $drain [expr {$x + 4.435}] $middle
+    device $name sky130_fd_pr__nfet_01v8 $x $nfet_y w $unit_w l $unit_l nf 1 guard 0
+    set source_x [expr {$x + 0.145}]
+    set drain_x [expr {$x + $unit_l + 0.435}]
+    set middle [expr {$nfet_y + 0.44 + $unit_w / 2.0}]
+    via1 $source_x $middle
+    via1 $drain_x $middle
+    drop VSS $source_x $middle
+    drop $drain $drain_x $middle
     if {$gate eq "VSS"} {
         # gate tie as wide as the ring vias beside it, which it would otherwise pass at 0.035 um
-        rect metal1 [expr {$x + 0.015}] [lindex $nfet_ring 1] [expr {$x + 4.565}] [expr {$nfet_y + 0.28}]
+        rect metal1 [expr {$source_x - 0.13}] [lindex $nfet_ring 1] [expr {$drain_x + 0.13}] [expr {$nfet_y + 0.28}]
     } else {
-        via1 [expr {$x + 2.29}] [expr {$nfet_y + 1.815}]
-        drop $gate [expr {$x + 2.29}] [expr {$nfet_y + 1.815}]
+        set gate_x [expr {$x + 0.29 + $unit_l / 2.0}]
+        set gate_y [expr {$nfet_y + $unit_w + 0.815}]
+        via1 $gate_x $gate_y
+        drop $gate $gate_x $gate_y
     }
-    set x [expr {$x + 5.0}]
+    set x [expr {$x + $unit_pitch}]
 }
 
 # NFET SWITCHES
-set x 69.34
+set x $switches_x
 foreach {name width drain gate source} {
     XMxn 4 DG calb X
     XMqn 1 DP CAL X
