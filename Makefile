@@ -69,27 +69,28 @@ corners: rtl
 CROSSINGS := ff_1v7_hot_low ff_1v7_hot_high ss_1v7_cold_low ff_1v95_hot_high ss_1v95_hot
 CROSSING_BENCHES := regulator load_step psrr loop bias_start
 SAMPLED_CORNERS := ss ff ff_1v7_hot_high
+JOBS ?= $(shell nproc)
 
 crossings: rtl layout
 	@mkdir -p build/crossings
 	@failed=""; \
 	for corner in $(CROSSINGS); do \
 	    for bench in $(CROSSING_BENCHES); do \
-	        $(SIGNOFF) sim crossings/pretrimo_crossings.toml $$bench --corner $$corner --samples 0 \
+	        $(SIGNOFF) sim -j $(JOBS) crossings/pretrimo_crossings.toml $$bench --corner $$corner --samples 0 \
 	            || failed="$$failed $$bench@$$corner"; \
 	    done; \
-	    $(SIGNOFF) sim crossings/pretrimo_crossings.toml amp_op --corner $$corner --schematic \
+	    $(SIGNOFF) sim -j $(JOBS) crossings/pretrimo_crossings.toml amp_op --corner $$corner --schematic \
 	        || failed="$$failed amp_op@$$corner"; \
 	done; \
 	for corner in ss ff; do \
-	    $(SIGNOFF) sim $(CONFIG) regulator --corner $$corner --at iload=1e-3 --samples 30 \
+	    $(SIGNOFF) sim -j $(JOBS) $(CONFIG) regulator --corner $$corner --at iload=1e-3 --samples 30 \
 	        || failed="$$failed regulator-30@$$corner"; \
 	done; \
 	for corner in $(SAMPLED_CORNERS); do \
-	    $(SIGNOFF) sim crossings/pretrimo_crossings.toml psrr --corner $$corner --samples 30 \
+	    $(SIGNOFF) sim -j $(JOBS) crossings/pretrimo_crossings.toml psrr --corner $$corner --samples 30 \
 	        --out build/crossings/psrr-$$corner-30 \
 	        || failed="$$failed psrr-30@$$corner"; \
-	    $(SIGNOFF) sim crossings/pretrimo_crossings.toml loop --corner $$corner --samples 30 \
+	    $(SIGNOFF) sim -j $(JOBS) crossings/pretrimo_crossings.toml loop --corner $$corner --samples 30 \
 	        --at iload=5e-5,2e-3 --out build/crossings/loop-$$corner-30 \
 	        || failed="$$failed loop-30@$$corner"; \
 	done; \

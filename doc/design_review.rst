@@ -231,3 +231,107 @@ The signed-off tree was run again beyond CI, with 30 mismatch samples of the psr
      - ``signoff run signoff/trim_dac.toml``: dac_dnl 0.0485 to 0.2929 LSB over 30 samples at tt (worst in sample 16), SIGNOFF PASS.
 
 The resistor is a different small-signal load from the ideal sink. At ff_1v7_hot_high, 2 mA, nominal, the loop moves from 107.44 to 106.41 degrees of phase margin and from 16.22 to 17.18 dB of gain margin, and psrr_10k_db from 26.98 to 26.99. The load step's 0.9 mA now scales with VOUT, so its undershoot at tt falls from 26.49 to 25.89 mV.
+
+Supply ripple cancellation
+--------------------------
+
+The block ffrc was added as the plan's section "Supply rejection" describes, then drawn. R23 to R27 are the plan review's findings on that section. R28 to R31 are what the schematic and the layout showed once it was built, each of which changed a block. Unless a row names another run, its figures come from the sign-off run of this tree (``signoff run signoff/pretrimo.toml``, error_amp, trim_dac, miller, pass_device and ffrc extracted, the other blocks schematic). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 34 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R20
+     - The CI part of R20: no row held PSRR under mismatch.
+     - thinnest binding margin
+     - Project row psrr_10k_mismatch, 30 samples at tt with FFEN high, at least 33 dB.
+     - psrr_10k_mismatch: 48.81 to 58.37 dB over 30 samples at tt.
+   * - R21
+     - The crossings record predated the drawn blocks and the input-bridge fix.
+     - stale record
+     - ``make crossings`` run again on the extracted core with ffrc, and doc/crossings.md rewritten from that run, misses included.
+     - ``make crossings``, see doc/crossings.md.
+   * - R23
+     - Mf's filtered gate lags VIN during calibration, on the ramp at 1.95 V and under supply ripple, and the lag is injected into O1 where one code is about 0.11 uA.
+     - fails the trim and the VOUT error budget
+     - Built differently from the plan (R28): Cx is switched onto the diode node in run state only and held on a copy of the diode while CAL is high, so the gate node sees only capacitance to VIN during calibration. Project row calibration_ripple: 20 mV at 1 MHz on VIN from the release of RST_N to the fall of CAL.
+     - calibration_ripple: 0.166 % at tt, 0.103 % at ss, 0.028 % at ff, trim code 32 as without ripple. With Cx forced onto the diode node through calibration (the four switch gates tied to their run-state levels, regulator bench, schematic, tt, 1 mA), the same ripple moved the code from 32 to 39 and the error from 0.169 % to 0.535 %.
+   * - R24
+     - Raising Rz towards 6 kohm to lower gm_f breaks the gain margin at 2 mA.
+     - fails the loop budget
+     - Rz at 5.0 kohm (w=2.85, l=41), where the loop bench shows at least 13 dB at 2 mA at every corner on the schematic. Project row gain_margin, at least 12 dB at 2 mA. The divider's pole near 1 MHz (R29) rolls the loop off above the Miller zero and is what lets Rz reach 5 kohm.
+     - gain_margin: 14.90 dB at tt, 15.36 at ss, 15.54 at ff. miller_rz extracted: 4.81, 5.30 and 4.25 kohm. At Rz 5.9 kohm (l=49, psrr_1m attempt 3 below) the margin was 11.3 dB at tt.
+   * - R25
+     - Mf's gate capacitance to VIN divides the held gate towards VIN and was left out of the sizing.
+     - fails PSRR at 1 MHz
+     - C_gv is counted: Mf is pfet_01v8_hvt W=960 L=0.5 (about 1.7 pF of gate), Cx is five 30 x 30 um MIM units (9.1 pF), so Cx/(Cx + C_gv) is about 0.8. The block bench prints the low-frequency match K Cx/Cc, gm_f Rz Cx/(Cx + C_gv) from the in-phase injection at 4 MHz, the filter's corner and the block's current. ffrc takes 10,749 um2 with Cx, within the plan's 15,000 um2.
+     - ``signoff run signoff/ffrc.toml`` (extracted): ffrc_lf_match 1.179, 1.153 and 1.206 at tt, ss and ff, all within 0.9 to 1.3. On the schematic (``signoff sim signoff/ffrc.toml ffrc --schematic``): gm_f Rz Cx/(Cx + C_gv) 0.62, 0.76 and 0.50, filter corner 275, 277 and 281 kHz against the Miller branch's 505, 409 and 646 kHz, ffrc current 8.19, 8.19 and 8.24 uA.
+   * - R26
+     - The plan's gate-ripple window passes no ffrc and fails a working one.
+     - wrong budget line
+     - PSRR at 1 MHz is budgeted directly by the stretch row psrr_1m. The match that it needs, gm_f Rz Cx/(Cx + C_gv) of 0.91 to 1.24, is not reached within the ground-current limit (table of attempts below).
+     - psrr_1m: 10.25 dB at tt, 9.64 at ss, 10.60 at ff (stretch, missed). psrr_10k_ffrc: 53.42, 47.40 and 47.70 dB.
+   * - R27
+     - I_f with its diode feed does not fit in the ground current as the rest stood.
+     - fails ground_current
+     - The divider falls from 4 to 1.3 uA (154 kohm a unit) with no capacitor across it (R29). Mf runs at 8 uA from a 1 uA diode (K = 8), so ffrc draws about 8.2 uA in all. The tail and Cc were not scaled.
+     - ground_current: 35.95 uA at tt with FFEN high. ground_current_ffen_low: 27.67 uA. Both at 50 uA, calibrated.
+   * - R28
+     - Shorting Rx during calibration, as the plan had it, leaves the ripple path open: the diode's own 1/gm_d, about 45 kohm at 1 uA, is in series with Rx and sets the filter. A diode stiff enough for the plan's Rx of a few kohm would need more than 5 uA.
+     - fails R23's fix
+     - There is no Rx. The diode is the filter's resistor, and Mf and the diode share one current density, so gm_d = gm_f/K and the injection is s K Cx below the corner, a ratio of MIM capacitors that sets the rejection at 10 kHz. Cx is switched as in R23. Note ffrc-diode-filter.md.
+     - ffrc_lf_match above. psrr_10k_ffen_low: 29.09, 27.57 and 30.81 dB, against psrr_10k_ffrc above.
+   * - R29
+     - A 1.8 pF capacitor across the divider's top unit, which the plan asked for, lifts the loop gain above the Miller zero and took the gain margin at 2 mA to 11.2 dB at ss (loop bench, schematic, Rz 4 kohm).
+     - fails the gain-margin row
+     - The capacitor is left out. The pole at FB costs about 4 deg of phase margin at 50 uA. Note divider-pole-gain-margin.md.
+     - phase_margin: 68.02 deg at ff, 50 uA, the lowest. Without the capacitor at Rz 4 kohm the margin at ss was 17.2 dB (schematic).
+   * - R30
+     - The pfet_01v8_lvt that would give Mf the highest gm/I runs at a Vsg of 0.02 to 0.13 V at ff, 85 C and has 10 to 20 uS of output conductance at 8 to 12 uA, which would load O1 many times over.
+     - fails A1 and the trim
+     - Mf and both diodes are pfet_01v8_hvt at L = 0.5 (gm/I 22 at tt, 23.5 at ss, 19.6 at ff, about 0.7 uS at 8 uA). Note pfet-lvt-injection.md.
+     - operating-point decks on the kit's corners. A1 with ffrc on is 37.1 dB at tt (gm1 r1 from the model bench), see the budget lines below.
+   * - R31
+     - The first feed and sink units (W=1 L=4) gave a spread of Mf's current against the sink of 0.265 uA at tt over 30 samples, 1.74 mV at the input against the 1 mV budget.
+     - weak trim range budget
+     - The ten units are W=1.7 L=8, the same current in 3.4 times the area.
+     - ``signoff sim signoff/ffrc.toml ffrc --samples 30 --schematic``: ffrc_o1_ua sigma 0.137, 0.150 and 0.124 uA at tt, ss and ff, or 0.90, 1.07 and 0.74 mV at the input with the model bench's gm1. trim_end_stops: codes 26 to 42 over 30 samples, margin 21.
+
+PSRR at 1 MHz
+~~~~~~~~~~~~~
+
+The stretch row psrr_1m asks for 20 dB at every corner. It needs gm_f Rz Cx/(Cx + C_gv) between about 0.91 and 1.24, while the built block gives 0.50 to 0.76. With Mf at gm/I of about 21, that match at Rz = 5 kohm needs I_f near 12 uA, and with its diode feed the ground current passes the specification's 40 uA. Three attempts were recorded, each on the schematic of every block with ``signoff sim``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - psrr_1m_db at tt, ss, ff
+     - What it broke
+   * - 1
+     - As built: Rz 5.0 kohm, I_f 8 uA, feed and sink units W=1 L=4
+     - 9.94, 8.42, 11.35
+     - nothing, ground current 35.8 uA at tt
+   * - 2
+     - Feed and sink units W=2 L=4, so I_f is 16 uA
+     - 21.52, 27.66, 19.48
+     - ground current 46.03 uA at tt, 50 uA, over 40 uA (regulator bench), and VOUT error 0.68 % there
+   * - 3
+     - Rz 5.9 kohm (l=49), I_f 8 uA
+     - 12.76, 10.67, 14.85
+     - gain margin at 2 mA 11.3 dB at tt and 11.75 dB at ss, under 12 dB
+
+The plan's remedy for the ground current, scaling the tail and Cc down together so that Rz and the match can rise, was tried only on scratch copies of the schematic (tail 14 uA, Cc 25 units, Rz about 6.6 kohm, psrr deck run directly in ngspice). It gave 16.6, 13.1 and 20.4 dB, and it would need error_amp and miller redrawn. With an ideal injection of the exact filtered current at the nominal Rz and Cc, the ff corner reaches only 20.2 dB at its best match. The row stays a printed stretch row with its best figure, 9.64 dB at ss on the built design.
+
+Budget lines missed
+~~~~~~~~~~~~~~~~~~~
+
+- A1 with ffrc on is 37.1 dB at tt, 37.5 dB at ss and 36.0 dB at ff (gm1 times r1 of the model bench, which holds O1 with ffrc in run state), against 38 dB. Mf's and the sink's output conductance add about 0.8 uS at O1. The regulation row at 50 uA, where the systematic error is largest, reads 0.42 % at tt with FFEN high against 0.26 % with FFEN low (regulator run of the row ground_current_ffen_low).
+- sigma_dI/gm1 of ffrc is 1.07 mV at ss against 1 mV (R31).
+- PSRR at 1 MHz, above.

@@ -1,6 +1,6 @@
 # Pretrimo
 
-Pretrimo is a 1.2 V capless linear regulator for an always-on domain on SKY130. It runs from 1.7 to 1.95 V, from -40 to 85 C, and carries 50 uA to 2 mA into 400 pF of on-chip MIM capacitance. At every power-up a successive-approximation search trims the offset of the error amplifier through a 6-bit current DAC, and then the loop is closed. The calibration logic is SystemVerilog and runs inside the whole-circuit ngspice transient through d_cosim (Icarus).
+Pretrimo is a 1.2 V capless linear regulator for an always-on domain on SKY130. It runs from 1.7 to 1.95 V, from -40 to 85 C, and carries 50 uA to 2 mA into 400 pF of on-chip MIM capacitance. At every power-up a successive-approximation search trims the offset of the error amplifier through a 6-bit current DAC, and then the loop is closed. The calibration logic is SystemVerilog and runs inside the whole-circuit ngspice transient through d_cosim (Icarus). A feedforward path, ffrc, injects the supply ripple into the first stage's output so that the pass gate follows VIN. The static pin FFEN turns it on (high, the default) or off for a lower ground current.
 
 ```
  VREF ──────────┬───────────────────────────┐
@@ -12,6 +12,7 @@ Pretrimo is a 1.2 V capless linear regulator for an always-on domain on SKY130. 
    │         └───D1──────────────O1────────────┘          │ pass_device │
    │             │                │                       └──────┬──────┘
    └─NBIAS─▶ trim_dac (63 units steered to D1 or O1)             │
+   ffrc (FFEN) ───────────────▶ O1: VIN ripple through Mf        │
                  │                ├──(run) O1-G switch ── G ─────┤
                  │                │   (cal) G pulled to VIN      │ miller (Rz + Cc)
              latch (StrongARM) ◀── O1, D1                        ├───────── VOUT
@@ -23,60 +24,82 @@ The datasheet, with ports, operating range, results, the model, power-up behavio
 
 ## Results
 
-All figures in the first table come from one `signoff run signoff/pretrimo.toml` of this tree. It simulates error_amp, trim_dac, miller and pass_device as extracted from their layouts (capacitance only) and the other blocks as schematic netlists (first-cut transistors with junction areas and estimated wire loads). The corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and capacitors high) and ff (1.95 V, 85 C, low).
+All figures in the first table come from one `signoff run signoff/pretrimo.toml` of this tree. It simulates error_amp, trim_dac, miller, pass_device and ffrc as extracted from their layouts (capacitance only) and bias, latch, cal_switches, divider and output_cap as schematic netlists (transistors with junction areas and estimated wire loads), so signoff labels every row "met on the schematic". The corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and capacitors high) and ff (1.95 V, 85 C, low). FFEN is high unless the row says otherwise.
 
-| Row | Limit | Worst figure | Bench, corner, netlist |
+| Row | Limit | Worst figure | Bench, corner |
 |---|---|---|---|
-| regulation_typ | at most 1 % | 0.099 % | regulator, tt, 1 mA, extracted blocks |
-| regulation | at most 1 % | 0.256 % | regulator, tt, 50 uA (six runs from 0.032 %), extracted blocks |
-| vout_accuracy | at most 1 % | 0.103 % | regulator, ff, 1 mA, extracted blocks |
-| vout_accuracy_mismatch | at most 1 % | 0.163 % | regulator, tt, 1 mA, 30 mismatch samples, extracted blocks |
-| trim_end_stops | at least 1 LSB | 27 LSB | regulator, tt, 1 mA, 30 mismatch samples, extracted blocks |
-| startup_time | at most 30 us | 26.2 us | regulator, ss, 1 mA, extracted blocks |
-| psrr_10k | at least 26 dB | 27.5 dB | psrr, ss, 1 mA, extracted blocks |
-| phase_margin | at least 45 deg | 63.5 deg | loop, ff, 50 uA, extracted blocks |
-| undershoot | at most 150 mV | 26.5 mV | load_step, tt, extracted blocks |
-| ground_current | at most 40 uA | 30.4 uA | regulator, tt, 50 uA, extracted blocks |
-| bias_startup | at least 1 uA | 1.41 uA | bias_start, ss, 1 ms ramp, schematic (bias is not drawn) |
-| power_up_glitch (project row) | at most 0.3 V | 0.269 V | regulator, ff, 50 uA, extracted blocks |
-| calibration_time (project row) | at least 12.0 us | 12.07 us, 13 cycles | regulator, ff, 1 mA, extracted blocks |
-| calibration_time_mismatch (project row) | at least 12.0 us | 12.62 us | regulator, tt, 1 mA, 30 mismatch samples, extracted blocks |
-| offset_sigma (stretch) | at most 3 mV | 0.93 mV | offset, tt, sigma of 30 mismatch samples, extracted error_amp and trim_dac |
-| psrr_1m (stretch) | at least 20 dB | 2.1 dB, missed | psrr, ss, 1 mA, extracted blocks |
-| model_agreement | at most 20 % | 4.9 % | model, tt (2.4 % at ss, 4.7 % at ff), model against extracted blocks |
+| regulation_typ | at most 1 % | 0.166 % | regulator, tt, 1 mA |
+| regulation | at most 1 % | 0.420 % | regulator, tt, 50 uA (six runs from 0.054 %) |
+| vout_accuracy | at most 1 % | 0.166 % | regulator, tt, 1 mA |
+| vout_accuracy_mismatch | at most 1 % | 0.242 % | regulator, tt, 1 mA, 30 mismatch samples |
+| trim_end_stops | at least 1 LSB | 21 LSB | regulator, tt, 1 mA, 30 mismatch samples (codes 26 to 42) |
+| startup_time | at most 30 us | 26.1 us | regulator, ss, 1 mA |
+| psrr_10k | at least 26 dB | 47.4 dB | psrr, ss, 1 mA |
+| phase_margin | at least 45 deg | 68.0 deg | loop, ff, 50 uA |
+| undershoot | at most 150 mV | 25.4 mV | load_step, tt |
+| ground_current | at most 40 uA | 35.95 uA | regulator, tt, 50 uA |
+| bias_startup | at least 1 uA | 1.41 uA | bias_start, ss, 1 ms ramp |
+| power_up_glitch (project row) | at most 0.3 V | 0.177 V | regulator, ss, 50 uA |
+| calibration_time (project row) | at least 12.0 us | 12.07 us, 13 cycles | regulator, ff, 1 mA |
+| calibration_time_mismatch (project row) | at least 12.0 us | 12.62 us | regulator, tt, 1 mA, 30 mismatch samples |
+| psrr_10k_ffrc (project row) | at least 33 dB | 47.4 dB | psrr, ss, 1 mA |
+| psrr_10k_mismatch (project row) | at least 33 dB | 48.8 dB | psrr, tt, 1 mA, 30 mismatch samples |
+| gain_margin (project row) | at least 12 dB | 14.9 dB | loop, tt, 2 mA |
+| calibration_ripple (project row) | at most 1 % | 0.166 % | regulator, tt, 1 mA, 20 mV at 1 MHz on VIN during calibration |
+| ground_current_ffen_low (project row) | at most 31 uA | 27.67 uA | regulator, tt, 50 uA, FFEN low |
+| psrr_10k_ffen_low (project row) | at least 26 dB | 27.6 dB | psrr, ss, 1 mA, FFEN low |
+| phase_margin_ffen_low (project row) | at least 45 deg | 68.3 deg | loop, ff, 50 uA, FFEN low |
+| offset_sigma (stretch) | at most 3 mV | 0.93 mV | offset, tt, sigma of 30 mismatch samples |
+| psrr_1m (stretch) | at least 20 dB | 9.6 dB, missed | psrr, ss, 1 mA |
+| model_agreement | at most 20 % | 4.3 % | model, tt (2.0 % at ss, 4.2 % at ff), model against the same netlist |
 | logic_bench | 0 | 0 failures | cal_logic, RTL with the model's comparator in Icarus |
 | logic_reset | 0 | 0 unknown outputs | cal_logic, RTL in Icarus |
 | flow_setup_slack | at least 0 ns | 297.57 ns | cal_flow, slow cell corner with 5 % derate, routed |
 | flow_hold_slack | at least 0 ns | 0.107 ns | cal_flow, fast cell corner with 5 % derate, routed |
 | flow_violations | 0 | 0 | cal_flow, detailed route |
 
+The two modes differ only in ffrc. Each figure is from the same sign-off run, except the noise (`signoff sim signoff/pretrimo.toml noise --corner tt --at ffen=0,1`), an estimate from `.noise`.
+
+| At tt unless stated | FFEN high | FFEN low |
+|---|---|---|
+| Ground current at 50 uA | 35.95 uA | 27.67 uA |
+| PSRR at 10 kHz, worst corner | 47.4 dB (ss) | 27.6 dB (ss) |
+| PSRR at 1 MHz, worst corner | 9.6 dB (ss) | 2.9 dB (ss) |
+| Phase margin at 50 uA, worst corner | 68.0 deg (ff) | 68.3 deg (ff) |
+| Gain margin at 2 mA, worst corner | 14.9 dB (tt) | 14.8 dB (tt) |
+| Output noise, 10 Hz to 100 kHz | 30.0 uV rms | 20.7 uV rms |
+
 Each drawn block also has a configuration of its own, `signoff/BLOCK.toml`, whose run checks DRC and LVS and holds one row on the block alone at the three corners, simulated on its extracted netlist.
 
 | Block | Row | Limit | Worst figure | Area |
 |---|---|---|---|---|
 | error_amp | pair_headroom (pair Vds at ss) | at least 105 mV | 212 mV at ss | 2,795 um2 |
-| trim_dac | dac_dnl | at most 0.5 LSB | 0.003 LSB at ss (no mismatch) | 4,833 um2 |
-| miller | miller_rz | at least 1.5 kohm | 2.64 kohm at ff | 39,965 um2 |
+| trim_dac | dac_dnl | at most 0.5 LSB | 0.29 LSB at tt, 30 mismatch samples | 4,833 um2 |
+| miller | miller_rz | at least 1.5 kohm | 4.25 kohm at ff | 39,965 um2 |
 | pass_device | pass_vsg_2ma | at most 1.1 V | 1.057 V at ss | 3,243 um2 |
+| ffrc | ffrc_lf_match | 0.9 to 1.3 | 1.206 at ff | 10,749 um2 |
 
-| error_amp | trim_dac | miller | pass_device |
-|---|---|---|---|
-| ![error_amp](doc/images/error_amp.png) | ![trim_dac](doc/images/trim_dac.png) | ![miller](doc/images/miller.png) | ![pass_device](doc/images/pass_device.png) |
+| error_amp | trim_dac | miller | pass_device | ffrc |
+|---|---|---|---|---|
+| ![error_amp](doc/images/error_amp.png) | ![trim_dac](doc/images/trim_dac.png) | ![miller](doc/images/miller.png) | ![pass_device](doc/images/pass_device.png) | ![ffrc](doc/images/ffrc.png) |
 
-The mirror of the error amplifier is degenerated with res_high_po source resistors, so it carries a third of the offset variance. F = Gm3/gm1 is 0.562 at tt (0.546 at ss, 0.595 at ff) on the amp_op bench with the schematic, and the mirror is drawn at W3L3 = a W1L1 within 1.2%. The predicted untrimmed sigma is 0.94 mV. The offset bench gave 0.98 mV over 30 samples on the schematic, 0.934 mV over 30 samples with the extracted blocks (row offset_sigma), and 0.938 mV over 100 extracted samples in `make cal-sweep`. In the regulator run at tt, 1 mA, with the extracted blocks, the search settles on code 31 and CAL falls 13 cycles after reset. The calibration sweep over 1,000 model draws and 100 transistor samples is recorded in [doc/cal_sweep.md](doc/cal_sweep.md). The offset sizing (fitted mismatch coefficients, A, B, R, F, a and the areas) is in [doc/offset_sizing.md](doc/offset_sizing.md), the design review with its recorded runs in [doc/design_review.rst](doc/design_review.rst), the crossings in [doc/crossings.md](doc/crossings.md), and the design failures met so far in `doc/notes/`.
+The mirror of the error amplifier is degenerated with res_high_po source resistors, so it carries a third of the offset variance. F = Gm3/gm1 is 0.562 at tt (0.546 at ss, 0.595 at ff) on the amp_op bench with the schematic, and the mirror is drawn at W3L3 = a W1L1 within 1.2%. The predicted untrimmed sigma is 0.94 mV. The offset bench gave 0.98 mV over 30 samples on the schematic, 0.934 mV over 30 samples with the extracted blocks (row offset_sigma), and 0.938 mV over 100 extracted samples in `make cal-sweep`. ffrc adds the spread of Mf's current against its sink, 0.90 mV at the input at tt (`signoff sim signoff/ffrc.toml ffrc --samples 30 --schematic`), which the trim removes with the rest. The offset sizing (fitted mismatch coefficients, A, B, R, F, a and the areas) is in [doc/offset_sizing.md](doc/offset_sizing.md), the calibration sweep in [doc/cal_sweep.md](doc/cal_sweep.md), the design review with its recorded runs in [doc/design_review.rst](doc/design_review.rst), the crossings in [doc/crossings.md](doc/crossings.md), and the design failures met so far in `doc/notes/`.
 
-The design misses some budget lines of "Pretrimo architecture" that no row states. The first-stage gain is 41.1 dB against 45 dB, because the L=0.5 mirror that keeps the pair's headroom and PSRR at ss has a low output resistance. The unity-gain frequency at 50 uA, tt is 250 kHz on the schematic (241 kHz extracted), below the 300 to 330 kHz window. miller takes 39,965 um2 against the 33,000 um2 budget for Cc, because the MIM generator's unit pitch is 33 x 32 um for a 30 um plate. The ground current, which the specification states at typical, reaches 41 uA at ff (1.95 V, 85 C). These were measured on the amp_op, loop and regulator benches and the layouts, and are written up in `doc/notes/` and the review.
+ffrc feeds Mf, a pfet_01v8_hvt from VIN into O1, from the gate of its own diode, and holds that gate with a MIM capacitor Cx above a corner near 280 kHz. Below the corner the injection is s K Cx (K = 8, Mf to diode), set against the Miller branch's s Cc, and above it gm_f Cx/(Cx + C_gv), set against 1/Rz. The first match is a ratio of capacitors and gives the rejection at 10 kHz. The second needs more current than the ground-current limit allows, so PSRR at 1 MHz stays near 10 dB. While CAL is high, Cx hangs on a copy of the diode and Mf's gate follows VIN, so a ramping or rippling supply during calibration stays common to O1 and D1.
+
+The design misses some budget lines of "Pretrimo architecture" that no row states. The first-stage gain is 37.1 dB at tt with ffrc on (36.0 dB at ff) against 38 dB, from gm1 and r1 of the model bench. The unity-gain frequency at 50 uA, tt is 240 kHz, below the 300 to 330 kHz window. miller takes 39,965 um2 against the 33,000 um2 budget for Cc, because the MIM generator's unit pitch is 33 x 32 um for a 30 um plate. ffrc's current spread is 1.07 mV at the input at ss against 1 mV. The ground current, which the specification states at typical, is higher at the hot corners with ffrc on. These are written up in the design review and `doc/notes/`.
 
 ## Setup and test
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), with ngspice 45 built with d_cosim, Icarus Verilog 13, Tcl 8.6, Magic, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. Netgen and KLayout are used by `signoff` for LVS and DRC. `make plots` also needs gnuplot (Debian's `gnuplot-nox`). Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
 ```
+apt-get update
 apt-get install -y make tcl
 make check
 ```
 
-`make check` compiles the logic, checks the generated netlists against their generator, draws the layouts, runs the Tcl tests in `tests/`, runs `signoff run` whole on every configuration in `signoff/` (the regulator and the four drawn blocks), and prints `signoff/pending`. The regulator's configuration includes three command benches: `model` (block runs, the behavioural model and the transistor load step at each corner), `cal_logic` (the logic's self-checking testbench and reset test in Icarus) and `cal_flow` (the kit's OpenROAD flow on the logic). `.ci/run` does the same on a clean clone.
+`make check` compiles the logic, checks the generated netlists against their generator, draws the layouts, runs the Tcl tests in `tests/`, runs `signoff run` whole on every configuration in `signoff/` (the regulator and the five drawn blocks), and prints `signoff/pending`. The regulator's configuration includes three command benches: `model` (block runs, the behavioural model and the transistor load step at each corner), `cal_logic` (the logic's self-checking testbench and reset test in Icarus) and `cal_flow` (the kit's OpenROAD flow on the logic). `.ci/run` does the same on a clean clone.
 
 | Target | What it runs |
 |---|---|

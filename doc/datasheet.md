@@ -1,6 +1,6 @@
 # Pretrimo datasheet
 
-Pretrimo is a 1.2 V capless linear regulator for an always-on domain on SKY130. It runs from 1.7 to 1.95 V, from -40 to 85 C, and carries 50 uA to 2 mA into 400 pF of on-chip MIM capacitance, so no pin or external part is needed at the output. The error amplifier is an nfet_01v8_lvt pair on a degenerated pfet_01v8 mirror, and the pass device is a pfet_01v8 array with Miller compensation from its gate to VOUT. At every power-up a successive-approximation search trims the amplifier's offset through a 6-bit current DAC, and then the loop is closed.
+Pretrimo is a 1.2 V capless linear regulator for an always-on domain on SKY130. It runs from 1.7 to 1.95 V, from -40 to 85 C, and carries 50 uA to 2 mA into 400 pF of on-chip MIM capacitance, so no pin or external part is needed at the output. The error amplifier is an nfet_01v8_lvt pair on a degenerated pfet_01v8 mirror, and the pass device is a pfet_01v8 array with Miller compensation from its gate to VOUT. At every power-up a successive-approximation search trims the amplifier's offset through a 6-bit current DAC, and then the loop is closed. A feedforward path (ffrc) injects the supply ripple into the first stage's output, so that the pass gate follows VIN and the output does not. It is on while the static pin FFEN is high.
 
 ## Ports
 
@@ -11,6 +11,7 @@ Pretrimo is a 1.2 V capless linear regulator for an always-on domain on SKY130. 
 | VREF | input | 1.0 V | reference, taken at FB, so VOUT = 1.2 V. The benches drive it from 1.0 V through 10 kohm |
 | CLK | input | 0 to VIN, 1 MHz | calibration clock, needed from the release of RST_N until CAL falls |
 | RST_N | input | 0 to VIN | low holds the logic in reset with the pass device off. Release it once VIN is above 1.7 V |
+| FFEN | input | 0 to VIN, static | high turns ffrc on (every figure below unless stated), low turns it off and saves its 8.3 uA. Change it only with RST_N low, because the trim found in one mode is off by ffrc's difference current in the other |
 | VOUT | output | 1.2 V | regulated output, 50 uA to 2 mA |
 
 The calibration logic runs from VIN, because VOUT is at 0 V while it works. Its internal signals (CAL, EQ, LCLK, TRIM5 to TRIM0 and CMP) stay inside the macro.
@@ -29,58 +30,89 @@ The corners of every run below are tt (1.8 V, 27 C, resistors and capacitors typ
 
 ## Results
 
-Every figure comes from `signoff run signoff/pretrimo.toml` in CI on this tree unless the last column names another run. "Extracted" means that error_amp, trim_dac, miller and pass_device are simulated from their drawn layouts (capacitance only) and the other blocks from their schematics. The worst corner is given.
+Every figure comes from `signoff run signoff/pretrimo.toml` on this tree unless the last column names another run. "Extracted" means that error_amp, trim_dac, miller, pass_device and ffrc are simulated from their drawn layouts (capacitance only) and the other blocks from their schematics. The worst corner is given, with FFEN high unless the row says otherwise.
 
 | Row | Limit | Figure | Bench, corner, netlist |
 |---|---|---|---|
-| regulation_typ | at most 1 % | 0.099 % | regulator, tt, 1 mA, extracted |
-| regulation | at most 1 % | 0.256 % | regulator, tt, 50 uA, extracted |
-| vout_accuracy | at most 1 % | 0.103 % | regulator, ff, 1 mA, extracted |
-| vout_accuracy_mismatch | at most 1 % | 0.163 % | regulator, tt, 1 mA, 30 mismatch samples, extracted |
-| trim_end_stops | at least 1 LSB | 27 LSB | regulator, tt, 1 mA, 30 mismatch samples, extracted |
-| startup_time | at most 30 us | 26.25 us | regulator, ss, 1 mA, extracted |
-| psrr_10k | at least 26 dB | 27.49 dB | psrr, ss, 1 mA, extracted |
-| phase_margin | at least 45 deg | 63.5 deg | loop, ff, 50 uA, extracted |
-| undershoot | at most 150 mV | 26.5 mV | load_step, tt, extracted |
-| ground_current | at most 40 uA | 30.4 uA | regulator, tt, 50 uA, extracted |
+| regulation_typ | at most 1 % | 0.166 % | regulator, tt, 1 mA, extracted |
+| regulation | at most 1 % | 0.420 % | regulator, tt, 50 uA, extracted |
+| vout_accuracy | at most 1 % | 0.166 % | regulator, tt, 1 mA, extracted |
+| vout_accuracy_mismatch | at most 1 % | 0.242 % | regulator, tt, 1 mA, 30 mismatch samples, extracted |
+| trim_end_stops | at least 1 LSB | 21 LSB | regulator, tt, 1 mA, 30 mismatch samples, extracted |
+| startup_time | at most 30 us | 26.13 us | regulator, ss, 1 mA, extracted |
+| psrr_10k | at least 26 dB | 47.40 dB | psrr, ss, 1 mA, extracted |
+| phase_margin | at least 45 deg | 68.0 deg | loop, ff, 50 uA, extracted |
+| undershoot | at most 150 mV | 25.4 mV | load_step, tt, extracted |
+| ground_current | at most 40 uA | 35.95 uA | regulator, tt, 50 uA, extracted |
 | bias_startup | at least 1 uA | 1.41 uA | bias_start, ss, 1 ms ramp, schematic |
-| model_agreement | at most 20 % | 4.9 % | model, tt, model against extracted |
+| model_agreement | at most 20 % | 4.34 % | model, tt, model against extracted |
 | logic_bench | 0 | 0 failures | cal_logic, RTL and model |
 | logic_reset | 0 | 0 unknown outputs | cal_logic, RTL in Icarus |
 | flow_setup_slack | at least 0 ns | 297.57 ns | cal_flow, slow cell corner, routed |
 | flow_hold_slack | at least 0 ns | 0.107 ns | cal_flow, fast cell corner, routed |
 | flow_violations | 0 | 0 | cal_flow, detailed route |
-| power_up_glitch (project row) | at most 0.3 V | 0.269 V | regulator, ff, 50 uA, extracted |
+| power_up_glitch (project row) | at most 0.3 V | 0.177 V | regulator, ss, 50 uA, extracted |
 | calibration_time (project row) | at least 12.0 us | 12.07 us (13 cycles) | regulator, ff, 1 mA, extracted |
 | calibration_time_mismatch (project row) | at least 12.0 us | 12.62 us | regulator, tt, 1 mA, 30 mismatch samples, extracted |
+| psrr_10k_ffrc (project row) | at least 33 dB | 47.40 dB | psrr, ss, 1 mA, extracted |
+| psrr_10k_mismatch (project row) | at least 33 dB | 48.81 dB | psrr, tt, 1 mA, 30 mismatch samples, extracted |
+| gain_margin (project row) | at least 12 dB | 14.90 dB | loop, tt, 2 mA, extracted |
+| calibration_ripple (project row) | at most 1 % | 0.166 % | regulator, tt, 1 mA, 20 mV at 1 MHz on VIN from the release of RST_N to the fall of CAL, extracted |
+| ground_current_ffen_low (project row) | at most 31 uA | 27.67 uA | regulator, tt, 50 uA, FFEN low, extracted |
+| psrr_10k_ffen_low (project row) | at least 26 dB | 27.57 dB | psrr, ss, 1 mA, FFEN low, extracted |
+| phase_margin_ffen_low (project row) | at least 45 deg | 68.3 deg | loop, ff, 50 uA, FFEN low, extracted |
 | offset_sigma (stretch) | at most 3 mV | 0.934 mV | offset, tt, sigma of 30 mismatch samples, extracted |
-| psrr_1m (stretch) | at least 20 dB | 2.10 dB, missed | psrr, ss, 1 mA, extracted |
+| psrr_1m (stretch) | at least 20 dB | 9.64 dB, missed | psrr, ss, 1 mA, extracted |
 
 The flow places cal_logic in 121 cells of sky130_fd_sc_hd, tap cells included, with 18 flip-flops, on a 70 x 70 um die, timed at ss_100C_1v60 and ff_n40C_1v95 with a derate of 5% on every delay.
 
+## Modes
+
+ffrc is the only difference between the modes. The figures are from the sign-off run, except the noise, the line step and the load release, whose runs are named.
+
+| Item | FFEN high | FFEN low | Run |
+|---|---|---|---|
+| Ground current at 50 uA, tt | 35.95 uA | 27.67 uA | regulator, extracted |
+| PSRR at 10 kHz, tt / ss / ff | 53.4 / 47.4 / 47.7 dB | 29.1 / 27.6 / 30.8 dB | psrr, 1 mA, extracted |
+| PSRR at 1 MHz, tt / ss / ff | 10.3 / 9.6 / 10.6 dB | 3.2 / 2.9 / 3.2 dB | psrr, 1 mA, extracted |
+| Phase margin at 50 uA, tt / ss / ff | 71.4 / 75.2 / 68.0 deg | 71.6 / 75.2 / 68.3 deg | loop, extracted |
+| Gain margin at 2 mA, tt / ss / ff | 14.9 / 15.4 / 15.5 dB | 14.8 / 15.3 / 15.5 dB | loop, extracted |
+| Output noise at 1 / 10 / 100 kHz, tt | 200 / 102 / 75 nV/rtHz | 96 / 67 / 58 nV/rtHz | noise, 1 mA, extracted, `signoff sim signoff/pretrimo.toml noise --corner tt --at ffen=0,1` |
+| Output noise, 10 Hz to 100 kHz, tt | 30.0 uV rms | 20.7 uV rms | the same run |
+| VIN 1.7 to 1.95 V in 1 us, overshoot, tt | 7.6 mV | 98.6 mV | line_step, 1 mA, extracted, `signoff sim signoff/pretrimo.toml line_step --corner tt --at ffen=0,1` |
+| VIN 1.95 to 1.7 V in 1 us, undershoot, tt | 60.9 mV | 105.4 mV | the same run |
+
+- ffrc's own noise reaches VOUT through O1, mostly the flicker noise of Mf, its diode and the sink, which is why the low-frequency density doubles.
+- On a falling VIN the Miller branch asks for Cc dVIN/dt, 16 uA for 0.25 V in 1 us, while Mf can give up at most its 8 uA. It then runs out, and the loop supplies the rest, so the undershoot is larger than the overshoot.
+- The load step's release (1 to 0.1 mA in 5 us) overshoots by 32.4 mV at tt, 30.6 mV at ss and 29.3 mV at ff (load_step, extracted, the sign-off run).
+
+![Line step](images/line_step.png)
+
 ## Model
 
-`model/pretrimo_model.sv` is a SystemVerilog module with real-valued state, stepped every 1 ns in Icarus. A system team can run it in place of the transistors. Its parameters are read from a file that the bench `model` writes at each corner from runs of the blocks themselves. The first stage is gm1 into r1 and c_o1 with the tail current as its slew limit. The pass device has gm and gds that follow a power of the load current between 0.1 and 1 mA. Rz and Cc run from G to VOUT, with Cgs, Cgd, the drain capacitance, the 400 pF and the divider at VOUT. In calibration the module is the latch: it compares the input-referred residual offset of the trim code on each rise of LCLK.
+`model/pretrimo_model.sv` is a SystemVerilog module with real-valued state, stepped every 1 ns in Icarus. A system team can run it in place of the transistors. Its parameters are read from a file that the bench `model` writes at each corner from runs of the blocks themselves. The first stage is gm1 into r1 and c_o1 with the tail current as its slew limit, characterised with ffrc in run state at O1, so r1 and c_o1 include Mf and its sink. The pass device has gm and gds that follow a power of the load current between 0.1 and 1 mA. Rz and Cc run from G to VOUT, with Cgs, Cgd, the drain capacitance, the 400 pF and the divider at VOUT. In calibration the module is the latch: it compares the input-referred residual offset of the trim code on each rise of LCLK.
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
 | gm1 (uS) | 152.0 | 140.4 | 166.7 |
-| r1 (Mohm) | 0.751 | 0.816 | 0.620 |
+| r1 (Mohm) | 0.471 | 0.536 | 0.380 |
+| A1 = gm1 r1 (dB) | 37.1 | 37.5 | 36.0 |
+| c_o1 (pF) | 1.51 | 1.49 | 1.55 |
 | i_tail (uA) | 19.7 | 13.8 | 26.4 |
-| gm of the pass device at 0.1 / 1 mA (mS) | 1.73 / 15.8 | 1.97 / 20.1 | 1.72 / 13.8 |
+| gm of the pass device at 0.1 / 1 mA (mS) | 1.73 / 15.8 | 1.96 / 20.1 | 1.72 / 13.8 |
 | Cgs at 0.1 / 1 mA (pF) | 3.95 / 4.46 | 4.01 / 4.64 | 3.99 / 4.38 |
-| Rz (kohm) | 2.99 | 3.30 | 2.65 |
+| Rz (kohm) | 4.82 | 5.31 | 4.26 |
 | Cc (pF) | 68.4 | 76.4 | 60.9 |
 | Output capacitor (pF) | 400 | 447 | 355 |
 | One trim code at the input (mV) | 0.524 | 0.397 | 0.683 |
 
 | Corner | Model undershoot | Transistor undershoot | Difference |
 |---|---|---|---|
-| tt | 25.20 mV | 26.49 mV | 4.9 % |
-| ss | 23.79 mV | 24.38 mV | 2.4 % |
-| ff | 23.45 mV | 24.60 mV | 4.7 % |
+| tt | 24.32 mV | 25.43 mV | 4.3 % |
+| ss | 22.83 mV | 23.29 mV | 2.0 % |
+| ff | 22.91 mV | 23.92 mV | 4.2 % |
 
-The parameters come from `signoff sim signoff/pretrimo.toml model` at each corner, on the extracted blocks, and the undershoots from the model bench in the CI run, which printed the same. The model leaves out the on-resistance of the O1 to G switch, the voltage dependence of the capacitances, and every pole of the first stage other than its output node. Over the calibration sweep at tt its mean VOUT error is 0.103 %, against 0.091 % for the transistors' 100 samples.
+The parameters and the undershoots come from the model bench in the sign-off run, on the extracted blocks. The model holds no supply, so ffrc appears in it only through r1 and c_o1. The model leaves out the on-resistance of the O1 to G switch, the voltage dependence of the capacitances, and every pole of the first stage other than its output node. Over the calibration sweep at tt its mean VOUT error is 0.103 %, against 0.091 % for the transistors' 100 samples.
 
 ![Load step](images/load_step.png)
 
@@ -99,6 +131,7 @@ The pair and the mirror are sized by the area-optimal split of the offset varian
 | Offset bench, 30 samples, schematic | 0.98 mV |
 | Offset bench, 30 samples, extracted (row offset_sigma) | 0.934 mV |
 | Offset bench, 100 samples, extracted (`make cal-sweep`) | 0.938 mV |
+| ffrc, Mf against its sink, 30 samples, schematic | 0.90 mV at tt, 1.07 mV at ss, 0.74 mV at ff |
 
 The calibration sweep (`doc/cal_sweep.md`, from `make cal-sweep`) ran the model with the real logic over 1,000 offsets and the transistor regulator over 100 mismatch samples, both at tt and 1 mA. The model's final codes spread from 24 to 36 and the transistors' from 27 to 35, and no draw ended at an end stop or above 1 % of VOUT error. The VOUT error was 0.103 % with a sigma of 0.015 % on the model and 0.091 % with a sigma of 0.028 % on the transistors, and at most 0.128 % and 0.166 %. The transistors spread wider because each sample also carries mismatch of the divider, the DAC units and the latch, which the model leaves out.
 
@@ -111,28 +144,28 @@ The logic holds CAL high from reset. CAL opens the switch between the first stag
 | Item | Figure | Run |
 |---|---|---|
 | Reset to the fall of CAL | 13 cycles, 12.6 us | regulator, tt, 1 mA, extracted (calibration_us) |
-| VIN at 1.7 V to VOUT within 1 % | 21.1 us at tt, 26.25 us at ss | regulator, 1 mA, extracted (startup_us) |
-| Peak VOUT while VIN ramps in reset | 0.269 V | regulator, ff, 50 uA, extracted (power_up_glitch) |
+| VIN at 1.7 V to VOUT within 1 % | 21.06 us at tt, 26.13 us at ss | regulator, 1 mA, extracted (startup_us) |
+| Peak VOUT while VIN ramps in reset | 0.177 V | regulator, ss, 50 uA, extracted (power_up_glitch) |
 | VOUT without a clock | 1.1 uV, CAL high, 26.4 uA from VIN | regulator, tt, 1 mA, clock held low, extracted |
 
 - The output glitch comes from the bench's 1.0 V reference, which is present while VIN is still low and back-drives FB through the input switches. The G pull-up holds it below 0.3 V at every corner.
+- ffrc keeps Mf's gate on its diode while CAL is high, with its filter capacitor held on a copy of the diode, so a supply still ramping at 1.95 V, or ripple on VIN, stays common to O1 and D1. With 20 mV at 1 MHz on VIN during calibration the search ends on the same code (row calibration_ripple).
 - The logic's bridges in the benches drive their high level at the corner's VIN from the start of the ramp, because d_cosim's output bridge has a fixed level. The switches in the core therefore see a clean CAL earlier in the ramp than real logic on the ramping supply would give them.
 - Without a clock the logic stays in its reset state, so CAL stays high and VOUT stays at 0 V. The run with the clock held low (`signoff sim signoff/pretrimo.toml regulator --corner tt --at iload=1e-3 --at clock_high=0 --samples 0`) read VOUT at 1.1 uV from 70 to 80 us. The bench voids that run, since CAL never falls, so the figures were read from its log.
 
 ![Power-up and calibration](images/power_up.png)
 
-## Frequency response and noise
+## Frequency response
 
 | Item | Figure | Run |
 |---|---|---|
-| PSRR at 10 kHz | 29.0 dB at tt, 27.49 dB at ss | psrr, 1 mA, extracted |
-| PSRR at 1 MHz | 2.10 dB at ss | psrr, 1 mA, extracted |
-| Phase margin, 50 uA / 2 mA | 63.5 / 104.9 deg at ff | loop, extracted |
-| Unity-gain frequency at 50 uA | 241 kHz at tt | loop, extracted |
-| Output noise density at 1 / 10 / 100 kHz | 84.4 / 48.9 / 41.3 nV/rtHz at tt | noise, 1 mA, extracted, `signoff sim signoff/pretrimo.toml noise --corner tt` |
-| Output noise, 10 Hz to 100 kHz | 15.4 uV rms at tt | the same run |
+| PSRR at 10 kHz | 53.4 dB at tt, 47.4 dB at ss | psrr, 1 mA, extracted |
+| PSRR at 1 MHz | 9.6 dB at ss | psrr, 1 mA, extracted |
+| Phase margin, 50 uA / 2 mA | 68.0 / 110.9 deg at ff | loop, extracted |
+| Gain margin at 2 mA | 14.9 dB at tt | loop, extracted |
+| Unity-gain frequency at 50 uA | 240 kHz at tt | loop, extracted |
 
-The noise bench has no row, so CI does not run it. Its figures are an estimate from `.noise` in run state with the sparse solver. ngspice has no periodic noise analysis, so the clocked calibration contributes nothing to it, and the loop is linearised at its operating point.
+The rejection at 10 kHz comes from ffrc's low-frequency match, K Cx against Cc, a ratio of MIM capacitors. At 1 MHz ffrc delivers 0.50 to 0.76 of the current that the Miller branch needs (block bench), which leaves the stretch row missed. The noise bench has no row, so CI does not run it. Its figures (section "Modes") are an estimate from `.noise` in run state with the sparse solver. ngspice has no periodic noise analysis, so the clocked calibration contributes nothing to it, and the loop is linearised at its operating point.
 
 ![PSRR](images/psrr.png)
 
@@ -143,19 +176,21 @@ The noise bench has no row, so CI does not run it. Its figures are an estimate f
 | Block | Area | Row on the block alone | Worst figure, extracted |
 |---|---|---|---|
 | error_amp | 2,795 um2 | pair_headroom at least 105 mV | 212 mV at ss |
-| trim_dac | 4,833 um2 | dac_dnl at most 0.5 LSB | 0.0034 LSB at ss |
-| miller | 39,965 um2 | miller_rz at least 1.5 kohm | 2.64 kohm at ff |
+| trim_dac | 4,833 um2 | dac_dnl at most 0.5 LSB | 0.29 LSB, 30 mismatch samples at tt |
+| miller | 39,965 um2 | miller_rz at least 1.5 kohm | 4.25 kohm at ff |
 | pass_device | 3,243 um2 | pass_vsg_2ma at most 1.1 V | 1.057 V at ss |
+| ffrc | 10,749 um2 | ffrc_lf_match 0.9 to 1.3 | 1.206 at ff |
 
-| error_amp | trim_dac | miller | pass_device |
-|---|---|---|---|
-| ![error_amp](images/error_amp.png) | ![trim_dac](images/trim_dac.png) | ![miller](images/miller.png) | ![pass_device](images/pass_device.png) |
+| error_amp | trim_dac | miller | pass_device | ffrc |
+|---|---|---|---|---|
+| ![error_amp](images/error_amp.png) | ![trim_dac](images/trim_dac.png) | ![miller](images/miller.png) | ![pass_device](images/pass_device.png) | ![ffrc](images/ffrc.png) |
 
 ## Not covered
 
 - bias, latch, cal_switches, divider and output_cap are not drawn. They are simulated as schematics with junction areas and estimated wire loads.
 - Mismatch is run at tt only (30 samples in CI, 100 in the sweep). The crossings and the 30-sample runs at ss and ff were made outside CI and are recorded in `doc/crossings.md`.
-- The first-stage gain is 41.1 dB against the 45 dB budget, the unity-gain frequency at 50 uA is below its 300 to 330 kHz window, and miller is larger than its area budget. No row of the specification states these, and every row holds.
-- Noise is an estimate, as stated above. The supply rejection at 1 MHz misses the stretch row, because nothing rejects the supply above the loop's bandwidth.
+- The first-stage gain with ffrc on is 36.0 to 37.5 dB against the 38 dB budget, the unity-gain frequency at 50 uA is below its 300 to 330 kHz window, miller is larger than its area budget, and ffrc's current spread is 1.07 mV at the input at ss against 1 mV. No row of the specification states these, and every row holds.
+- Noise is an estimate, as stated above. The supply rejection at 1 MHz misses the stretch row, because ffrc's current within the ground-current limit covers only part of the Miller branch's (the design review's attempts).
+- The ground current is stated at typical. With FFEN high it is higher at the hot corners, as the crossings record shows.
 - No watchdog closes the loop if the clock never runs.
 - The model is checked against the transistors on the load step only. Its calibration is the ideal latch, and its VOUT error is checked only against the sweep's distribution.
