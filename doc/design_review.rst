@@ -255,7 +255,7 @@ The block ffrc was added as the plan's section "Supply rejection" describes, the
      - The crossings record predated the drawn blocks and the input-bridge fix.
      - stale record
      - ``make crossings`` run again on the extracted core with ffrc, and doc/crossings.md rewritten from that run, misses included.
-     - ``make crossings``, see doc/crossings.md.
+     - ``make crossings`` on this tree: every bench ran at every crossing and no run was void. VOUT error at most 0.472 % (ss_1v95_hot, 50 uA). The regulator's 30 samples at ss gave 0.026 to 0.177 % and codes 25 to 45. psrr and loop with 30 samples at ss, ff and ff_1v7_hot_high: VOUT at the operating point 1.1907 V at the lowest, psrr_10k_db 44.6 dB at the lowest, gain margin 14.8 dB. The run fails on the ground-current rows at the hot crossings, which doc/crossings.md lists.
    * - R23
      - Mf's filtered gate lags VIN during calibration, on the ramp at 1.95 V and under supply ripple, and the lag is injected into O1 where one code is about 0.11 uA.
      - fails the trim and the VOUT error budget
