@@ -146,12 +146,12 @@ The logic holds CAL high from reset. CAL opens the switch between the first stag
 | Reset to the fall of CAL | 13 cycles, 12.6 us | regulator, tt, 1 mA, extracted (calibration_us) |
 | VIN at 1.7 V to VOUT within 1 % | 21.06 us at tt, 26.13 us at ss | regulator, 1 mA, extracted (startup_us) |
 | Peak VOUT while VIN ramps in reset | 0.177 V | regulator, ss, 50 uA, extracted (power_up_glitch) |
-| VOUT without a clock | 1.1 uV, CAL high, 26.4 uA from VIN | regulator, tt, 1 mA, clock held low, extracted |
+| VOUT without a clock | 1.1 uV, CAL high, 35.5 uA from VIN (26.4 uA with FFEN low) | regulator, tt, 1 mA, clock held low, extracted |
 
 - The output glitch comes from the bench's 1.0 V reference, which is present while VIN is still low and back-drives FB through the input switches. The G pull-up holds it below 0.3 V at every corner.
 - ffrc keeps Mf's gate on its diode while CAL is high, with its filter capacitor held on a copy of the diode, so a supply still ramping at 1.95 V, or ripple on VIN, stays common to O1 and D1. With 20 mV at 1 MHz on VIN during calibration the search ends on the same code (row calibration_ripple).
 - The logic's bridges in the benches drive their high level at the corner's VIN from the start of the ramp, because d_cosim's output bridge has a fixed level. The switches in the core therefore see a clean CAL earlier in the ramp than real logic on the ramping supply would give them.
-- Without a clock the logic stays in its reset state, so CAL stays high and VOUT stays at 0 V. The run with the clock held low (`signoff sim signoff/pretrimo.toml regulator --corner tt --at iload=1e-3 --at clock_high=0 --samples 0`) read VOUT at 1.1 uV from 70 to 80 us. The bench voids that run, since CAL never falls, so the figures were read from its log.
+- Without a clock the logic stays in its reset state, so CAL stays high and VOUT stays at 0 V. The run with the clock held low (`signoff sim signoff/pretrimo.toml regulator --corner tt --at iload=1e-3 --at clock_high=0 --samples 0`, which also ran the FFEN-low case) read VOUT at 1.1 uV from 70 to 80 us. The bench voids that run, since CAL never falls, so the figures were read from its log.
 
 ![Power-up and calibration](images/power_up.png)
 
