@@ -9,11 +9,12 @@ cd $root
 file mkdir $work $images
 
 # RUNS
-# The drawn blocks extracted, as in signoff/pretrimo.toml. psrr runs with FFEN high and low.
+# The drawn blocks extracted, as in signoff/pretrimo.toml. psrr runs at its rows' settings,
+# which include FFEN low.
 set runs {
     regulator {regulator --corner tt --at iload=1e-3 --samples 0}
     model     {model --corner tt}
-    psrr      {psrr --corner tt,ss,ff --at ffen=0,1 --samples 0}
+    psrr      {psrr --corner tt,ss,ff --samples 0}
     loop      {loop --corner tt --at iload=5e-5,2e-3}
     line_step {line_step load_step --corner tt}
 }
@@ -79,8 +80,8 @@ plot '$transistors' using (\$1*1e6):2 with lines title 'transistors', \
 # PSRR
 set curves {}
 foreach corner {tt ss ff} color {#1f77b4 #d62728 #2ca02c} {
-    foreach mode {1 0} label {{FFEN high} {FFEN low}} dash {1 2} {
-        set file [data psrr psrr ${corner}_ffen_$mode psrr_wave.txt]
+    foreach folder [list $corner ${corner}_ffen_0] label {{FFEN high} {FFEN low}} dash {1 2} {
+        set file [data psrr psrr $folder psrr_wave.txt]
         lappend curves "'$file' using 1:2 with lines lc rgb '$color' dashtype $dash title '$corner, $label'"
     }
 }
@@ -94,11 +95,12 @@ set ylabel 'PSRR (dB)'
 plot [join $curves ,]
 "
 
-# LINE STEP AND LOAD RELEASE
+# LINE STEP
 set line [data line_step line_step tt line_step_wave.txt]
 gnuplot "$style
 set output '$images/line_step.png'
-set title 'VIN 1.7 to 1.95 V and back, 1 us edges, 1 mA, tt (line_step, extracted core)'
+set title 'VIN 1.7 to 1.95 V and back, 1 us edges, 1 mA, tt (line step, extracted core)'
+set y2range \[1.6:2.0\]
 set xlabel 'time (us)'
 set ylabel 'VOUT (V)'
 set y2label 'VIN (V)'

@@ -107,7 +107,7 @@ make check
 | `make layout` | runs each `layout/BLOCK.tcl` in Magic and writes `build/layout/BLOCK.mag` and `BLOCK.gds` |
 | `make pex` | extracts the drawn blocks with `signoff extract` into `build/extracted/` |
 | `make plots` | runs the datasheet's benches into `build/plots` and draws `doc/images/*.png` with gnuplot, and the layouts with KLayout's Python module (`$PYTHON_EXE`) |
-| `make cal-sweep` | the model with the real logic over 1,000 offsets and the transistor regulator over 100 mismatch samples at tt, written to `doc/cal_sweep.md` (outside CI, about 20 minutes on 8 cores) |
+| `make cal-sweep` | the model with the real logic over 1,000 offsets and the transistor regulator over 100 mismatch samples at tt, written to `doc/cal_sweep.md` (outside CI, about 25 minutes on 8 cores) |
 | `make model-params` | the model bench at tt, copied to `model/tt.params` for the logic bench and the sweep |
 | `make typ` | the regulator (1 mA) and the load step at typical |
 | `make corners CORNER=ss VIN=1.7 TEMP=-40` | the regulator at one corner, with optional supply, temperature and `ILOAD` |

@@ -112,7 +112,7 @@ ffrc is the only difference between the modes. The figures are from the sign-off
 | ss | 22.83 mV | 23.29 mV | 2.0 % |
 | ff | 22.91 mV | 23.92 mV | 4.2 % |
 
-The parameters and the undershoots come from the model bench in the sign-off run, on the extracted blocks. The model holds no supply, so ffrc appears in it only through r1 and c_o1. The model leaves out the on-resistance of the O1 to G switch, the voltage dependence of the capacitances, and every pole of the first stage other than its output node. Over the calibration sweep at tt its mean VOUT error is 0.103 %, against 0.091 % for the transistors' 100 samples.
+The parameters and the undershoots come from the model bench in the sign-off run, on the extracted blocks. The model holds no supply, so ffrc appears in it only through r1 and c_o1. The model leaves out the on-resistance of the O1 to G switch, the voltage dependence of the capacitances, and every pole of the first stage other than its output node. Over the calibration sweep at tt its mean VOUT error is 0.179 %, against 0.171 % for the transistors' 100 samples.
 
 ![Load step](images/load_step.png)
 
@@ -133,7 +133,7 @@ The pair and the mirror are sized by the area-optimal split of the offset varian
 | Offset bench, 100 samples, extracted (`make cal-sweep`) | 0.938 mV |
 | ffrc, Mf against its sink, 30 samples, schematic | 0.90 mV at tt, 1.07 mV at ss, 0.74 mV at ff |
 
-The calibration sweep (`doc/cal_sweep.md`, from `make cal-sweep`) ran the model with the real logic over 1,000 offsets and the transistor regulator over 100 mismatch samples, both at tt and 1 mA. The model's final codes spread from 24 to 36 and the transistors' from 27 to 35, and no draw ended at an end stop or above 1 % of VOUT error. The VOUT error was 0.103 % with a sigma of 0.015 % on the model and 0.091 % with a sigma of 0.028 % on the transistors, and at most 0.128 % and 0.166 %. The transistors spread wider because each sample also carries mismatch of the divider, the DAC units and the latch, which the model leaves out.
+The calibration sweep (`doc/cal_sweep.md`, from `make cal-sweep`) ran the model with the real logic over 1,000 offsets and the transistor regulator over 100 mismatch samples, both at tt and 1 mA. The sweep was run again with ffrc in the core and FFEN high. The model's final codes spread from 26 to 37 and the transistors' from 26 to 42, and no draw ended at an end stop or above 1 % of VOUT error. The VOUT error was 0.179 % with a sigma of 0.015 % on the model and 0.171 % with a sigma of 0.039 % on the transistors, and at most 0.205 % and 0.242 %. The transistors spread wider because each sample also carries mismatch of the divider, the DAC units, the latch and ffrc, which the model leaves out.
 
 ![Calibration sweep](images/cal_sweep.png)
 
