@@ -19,12 +19,11 @@ Rcal low cal 100
 * The source takes the injected current; G sits near 0.85 V below VIN at 1 mA.
 Vo1 o1 0 {vdd - 0.85}
 
-* MILLER BRANCH REFERENCES
-* Rz and one Cc unit of the miller block's geometry, measured at the same corner.
-Vrz rzin 0 dc 0 ac 1
-XRz rzin 0 0 sky130_fd_pr__res_high_po w=2.85 l=41
-Vcc ccin 0 dc 0 ac 1
-XCc ccin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* MILLER BRANCH
+* The miller block's schematic at the same corner, driven at G with VOUT grounded.
+.include ../design/miller.spice
+Vmiller mg 0 dc 0 ac 1
+Xmiller mg 0 0 miller
 
 Xdut vin 0 nbias ffen cal o1 ffrc
 

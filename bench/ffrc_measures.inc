@@ -5,18 +5,20 @@ let ffrc_o1_ua = i(vo1) * 1e6
 print ffrc_current_ua ffrc_o1_ua
 
 ac dec 50 1k 100meg
-let w = 2 * pi * frequency
 let injection = i(vo1)
 let injection_in_phase = real(injection)
 let injection_quadrature = imag(injection)
 let phase_deg = 180 / pi * cph(injection)
 
 * MILLER BRANCH
-* Rz from its own source, Cc as 36 units of the one measured.
-let rz = real(1 / i(vrz))
-let cc = 36 * imag(-i(vcc)) / w
-let rz_abs = abs(rz[0])
-let cc_abs = abs(cc[0])
+* Its impedance at 100 kHz is Rz + 1/(s Cc).
+let branch = 1 / i(vmiller)
+let branch_real = real(branch)
+let branch_imag = imag(branch)
+meas ac rz_100k find branch_real at=100k
+meas ac x_100k find branch_imag at=100k
+let rz_abs = abs(rz_100k)
+let cc_abs = 1 / (2 * pi * 100e3 * abs(x_100k))
 
 * MATCH
 * At 10 kHz the injection is s K Cx, to be set against s Cc, and well above the corner it is
