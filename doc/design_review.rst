@@ -218,7 +218,7 @@ The signed-off tree was run again beyond CI, with 30 mismatch samples of the psr
      - False operating point. The psrr, loop, noise and load step benches loaded VOUT with an ideal current source, which lets the DC solution settle with the pass device off and VOUT tens of volts below ground. psrr with 30 samples at ff read psrr_10k as low as 6.2 dB. At ff_1v7_hot_high 4 of 30 samples read 7.0 dB with VOUT = -27.5 V at the operating point, and loop at 2 mA voided 7 of 30 runs with VOUT = -47 V. With a 1.2 kohm resistor in place of the 1 mA sink the same 30 samples converged (26.72 to 27.45 dB).
      - the rows psrr_10k and phase_margin could be judged on a false state
      - Every bench loads VOUT with a resistor of 1.2 V / iload (1 mA in psrr and noise). The load step keeps 12 kohm for its 0.1 mA and adds the 0.9 mA step as a conductance that ramps from zero with the same 5 us edges. psrr, loop, load_step and noise print vout_op_v at the operating point and quit with status 1, before any figure, when VOUT is missing or more than 12 mV from 1.2 V. signoff counts such a run as failed and its rows as not measured. The model bench's pass-device servo loads each output with a resistor and stops when a VOUT is more than 1% off its target.
-     - psrr, 30 samples: at ff_1v7_hot_high 31 runs, none void, vout_op_v 1.1952 to 1.2006 V, psrr_10k_db 26.72 to 27.45; at ff 31 runs, none void, vout_op_v 1.1964 to 1.2018 V, psrr_10k_db 30.56 to 31.17. loop, 30 samples at 50 uA and at 2 mA: at ff_1v7_hot_high 62 runs, none void, vout_op_v 1.1944 to 1.2035 V, phase_margin_deg 70.87 at worst, gain_margin_db 16.81 at worst (2 mA); at ff 62 runs, none void, vout_op_v 1.1956 to 1.2047 V, phase_margin_deg 64.09, gain_margin_db 17.57. The former sink decks with the new check fail the same 4 psrr and 7 loop samples at ff_1v7_hot_high (VOUT -27.55 V and -47.1 V). Tests of the four measures on a recorded false operating point (VOUT = -27.5 V) and at 1.19, 1.185 and 1.215 V.
+     - psrr, 30 samples: at ff_1v7_hot_high 31 runs, none void, vout_op_v 1.1952 to 1.2006 V, psrr_10k_db 26.72 to 27.45; at ff 31 runs, none void, vout_op_v 1.1964 to 1.2018 V, psrr_10k_db 30.56 to 31.17. loop, 30 samples at 50 uA and at 2 mA: at ff_1v7_hot_high 62 runs, none void, vout_op_v 1.1944 to 1.2035 V, phase_margin_deg 70.87 at worst, gain_margin_db 16.81 at worst (2 mA); at ff 62 runs, none void, vout_op_v 1.1956 to 1.2047 V, phase_margin_deg 64.09, gain_margin_db 17.57. The former sink decks with the new check fail the same 4 psrr and 7 loop samples at ff_1v7_hot_high (VOUT -27.55 V and -47.1 V). Tests of each closed-loop bench's measures on a recorded false operating point (VOUT = -27.5 V), and of the shared check at 1.2, 1.19, 1.185 and 1.215 V and with VOUT missing.
    * - R20
      - PSRR margin under mismatch: 27.07 to 28.21 dB over 30 samples at ss and 26.72 dB at worst over 30 at ff_1v7_hot_high (resistor load), against 26 dB.
      - thinnest binding margin, 0.72 dB

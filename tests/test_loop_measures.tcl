@@ -94,23 +94,13 @@ test no-probe {} {
 } {0 0 0 1}
 
 # OPERATING POINT
-# VOUT at -27.5 V as in the recorded false state, and 10 mV under, 15 mV under and 15 mV
-# over 1.2 V against the 1% bound of 12 mV.
+# VOUT at -27.5 V as in the recorded false state. The 1% bound itself is tested once on the
+# shared check, in test_operating_point.tcl.
 set false_op [figures loop false_op]
 test false-op-vout {} {near [dict get $false_op vout_op_v] -27.5 0.001} 1
 test false-op-stops {the run fails and prints no figure} {
     stopped_at_operating_point $false_op {phase_margin_deg gain_margin_db unity_gain_khz}
 } 1
-set inside [figures loop vout_1v19]
-test vout-1v19-runs {} {list [dict get $inside status] [near [dict get $inside vout_op_v] 1.19 1e-5]} {0 1}
-lassign [expected [expr {1000 * $divide}] [list $f1 $f2 $f3]] unity margin gain_margin
-test vout-1v19-margins {the three-pole figures} {
-    list [near [dict get $inside phase_margin_deg] $margin 0.05] [near [dict get $inside gain_margin_db] $gain_margin 0.01]
-} {1 1}
-set low [figures loop vout_1v185]
-test vout-1v185-stops {} {stopped_at_operating_point $low {phase_margin_deg gain_margin_db unity_gain_khz}} 1
-set high [figures loop vout_1v215]
-test vout-1v215-stops {} {stopped_at_operating_point $high {phase_margin_deg gain_margin_db unity_gain_khz}} 1
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

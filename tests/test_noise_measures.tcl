@@ -32,20 +32,13 @@ test no-output {VOUT missing stops the run at the operating point} {
 } 1
 
 # OPERATING POINT
-# VOUT at -27.5 V as in the recorded false state, and 10 mV under, 15 mV under and 15 mV
-# over 1.2 V against the 1% bound of 12 mV.
+# VOUT at -27.5 V as in the recorded false state. The 1% bound itself is tested once on the
+# shared check, in test_operating_point.tcl.
 set false_op [figures noise false_op]
 test false-op-vout {} {near [dict get $false_op vout_op_v] -27.5 0.001} 1
 test false-op-stops {the run fails and prints no figure} {
     stopped_at_operating_point $false_op {noise_1k_nv noise_10k_nv noise_100k_nv noise_rms_uv}
 } 1
-set inside [figures noise vout_1v19]
-test vout-1v19-runs {} {list [dict get $inside status] [near [dict get $inside vout_op_v] 1.19 1e-5]} {0 1}
-test vout-1v19-rms {the 1 kohm figures} {near [dict get $inside noise_rms_uv] [rms_uv 1e3] 0.002} 1
-set low [figures noise vout_1v185]
-test vout-1v185-stops {} {stopped_at_operating_point $low {noise_1k_nv noise_10k_nv noise_100k_nv noise_rms_uv}} 1
-set high [figures noise vout_1v215]
-test vout-1v215-stops {} {stopped_at_operating_point $high {noise_1k_nv noise_10k_nv noise_100k_nv noise_rms_uv}} 1
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -1,0 +1,10 @@
+Operating-point check on a fixed VOUT of 1.215 V
+Vout vout 0 1.215
+Rload vout 0 1.2k
+
+.include ../../bench/operating_point.inc
+.control
+let figure = 1
+print figure
+.endc
+.end
