@@ -32,6 +32,7 @@ build/rtl/cal_cosim.vvp: rtl/cal_cosim.sv rtl/cal_logic.sv
 # GENERATED NETLISTS MUST MATCH THEIR GENERATOR
 netlists:
 	tclsh scripts/gen_trim_dac.tcl | diff -u design/trim_dac.spice -
+	tclsh scripts/gen_output_cap.tcl | diff -u design/output_cap.spice -
 
 # DRAWN BLOCKS
 # Each script draws its block with the kit's device generators and writes BLOCK.mag and

@@ -1,0 +1,15 @@
+Output capacitor measures on a known network with no AC drive at VOUT
+.param vdd=1.8
+
+* KNOWN NETWORK
+.subckt output_cap VOUT VSS
+Cout VOUT VSS 400p
+.ends output_cap
+
+Vdrive drive 0 dc 1.2
+Rsource drive sense 10
+Vsense sense vout 0
+Xdut vout 0 output_cap
+
+.include ../../bench/output_cap_measures.inc
+.end
