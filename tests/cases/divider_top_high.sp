@@ -1,0 +1,16 @@
+Divider measures with the top unit 3 % high: FB at 5/6.03 of VOUT
+.param vdd=1.8
+
+* KNOWN NETWORK
+.subckt divider VOUT FB VSS
+Rtop VOUT FB 154.5k
+Rbottom FB VSS 750k
+.ends divider
+
+Vout drive 0 1.2
+Rsource drive vout 100
+Cfb fb 0 20f
+Xdut vout fb 0 divider
+
+.include ../../bench/divider_measures.inc
+.end
