@@ -8,6 +8,7 @@ XP3B NBIAS PG VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 
 * BETA MULTIPLIER CORE
 * I = n UT ln(8) / R, near 1 uA at tt, 0.72 uA at ss cold and 1.36 uA at ff hot.
+* The units are drawn as two fingers of W=8 in a 3 x 3 array with XN1 at its centre.
 XN1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/Id of 23 at 1 uA, weak inversion
 XN2A PG NG NR VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ K = 8 units of XN1
 XN2B PG NG NR VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit
@@ -17,6 +18,9 @@ XN2E PG NG NR VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=3
 XN2F PG NG NR VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit
 XN2G PG NG NR VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit
 XN2H PG NG NR VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit
+* Each half is drawn as two series strips of 36.5 um, interdigitated with the other half, so
+* the layout has one more strip head a half. That adds about 1.5% to R and takes 1.5% off the
+* extracted current.
 XRA NR RM VSS sky130_fd_pr__res_high_po w=0.69 l=73 $ half of 70 kohm, sets 1 uA at tt
 XRB RM VSS VSS sky130_fd_pr__res_high_po w=0.69 l=73 $ other half
 
