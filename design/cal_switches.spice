@@ -15,7 +15,7 @@ XMeqn2 eqi eqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * unity-gain frequency. Leakage into O1 during calibration would turn into offset once the loop
 * closes, so it is held to a few pA.
 XMogn O1 calb G VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt carries the middle of the gate range at ss; off at negative Vgs in calibration, so minimum L
-XMogp O1 cali G VIN sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ off at Vgs=0 in calibration, L=0.3 cuts its leakage into O1 at ff, 85 C
+XMogp O1 cali G VIN sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ off at Vgs=0 in calibration, L=0.3 cuts its leakage into O1 at ff, 85 C; drawn as two fingers of 12
 
 * G PULL-UP
 * Must carry Cc dVIN/dt (about 6 uA) from the lowest VIN at which the pass device conducts,
@@ -32,11 +32,5 @@ XMrfp VREF calb INP VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16
 * Small to keep its charge injection on O1 small when EQ opens.
 XMeqn O1 eqi D1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for the middle of the range at ss; settles O1 in tens of ns there
 XMeqp O1 eqb D1 VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet, partly cancels its injection
-
-* WIRING
-Cw_calb calb VSS 5f
-Cw_cali cali VSS 5f
-Cw_eqb eqb VSS 2f
-Cw_eqi eqi VSS 2f
 
 .ends cal_switches

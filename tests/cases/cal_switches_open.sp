@@ -1,0 +1,43 @@
+O1-G gate measures on an open gate
+.param vdd=1.8
+
+* KNOWN GATE
+* Nothing joins O1 and G.
+.subckt cal_switches VIN VSS CAL EQ O1 G D1 FBIN VREF INP
+
+Rmux FBIN INP 1k
+.ends cal_switches
+
+* KNOWN PASS DEVICE
+* 50 uA at Vsg 0.5975 V and 2 mA at 0.8975 V, half a sweep step off the grid, so the range
+* holds the sweep points from 0.600 to 0.895 V.
+.subckt pass_device VIN G VOUT
+Bpass VIN VOUT i = 5e-5 + 6.5e-3 * (v(VIN) - v(G) - 0.5975)
+.ends pass_device
+
+Vin vin 0 {vdd}
+Vlow low 0 0
+Rcal low cal 100
+Req low eq 100
+Vfb fbsrc 0 1.0
+Rfb fbsrc fbin 128k
+Vrefsrc refsrc 0 1.0
+Rref refsrc vref 10k
+Cinp inp 0 0.2p
+Vd1 d1src vin -1.15
+Rd1 d1src d1 10k
+
+Vlevel level 0 -0.8
+Bo1 o1 0 v = v(vin) + v(level)
+Bgate gatesrc 0 v = v(vin) + v(level) + 0.02
+Vsense gatesrc drive 0
+Rdrive drive g 1k
+
+Xpass vin g vout pass_device
+Vhold hold 0 1.2
+Vpass vout hold 0
+
+Xdut vin 0 cal eq o1 g d1 fbin vref inp cal_switches
+
+.include ../../bench/cal_switches_measures.inc
+.end
