@@ -7,9 +7,9 @@ XMbp2 clk clkb VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMbn2 clk clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet for a balanced edge
 
 * STRONGARM
-XMtail tail clk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as wide as one input device, minimum L for a fast start of each evaluation
-XMinp xp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for 0.65 V common mode, WL = 1 um2 for about 8 mV sigma and 6 fF on O1
-XMinn xn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMinp
+XMtail tail clk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half an input device, minimum L for a fast start of each evaluation
+XMinp xp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for 0.55 V common mode at ss, WL = 2 um2, twice the first cut, whose 30 schematic samples reached 19.75 mV against the 15 mV offset row; 12 fF on O1
+XMinn xn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMinp
 XMcnp outp outn xp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration, fast and small
 XMcnn outn outp xn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMcnp
 XMcpp outp outn VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration, holds the winning side high
@@ -48,15 +48,5 @@ XMon CMP qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58
 * Dummy on q keeps both latch nodes equally loaded.
 XMdp qd q VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMop
 XMdn qd q VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ copy of XMon
-
-* WIRING
-Cw_clk clk VSS 5f
-Cw_outp outp VSS 2f
-Cw_outn outn VSS 2f
-Cw_setb setb VSS 1f
-Cw_resetb resetb VSS 1f
-Cw_q q VSS 2f
-Cw_qb qb VSS 2f
-Cw_cmp CMP VSS 5f
 
 .ends latch
