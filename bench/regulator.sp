@@ -39,7 +39,9 @@ Rload vload 0 {1.2/iload}
 
 Xdut vin 0 vref clk rst_n ffen vout pretrimo
 
-.tran 20n 80u
+* Steps of up to 100 ns between the clock's edges. The default cap of one print step (20 ns)
+* took twice the time and moved no figure by more than 0.1% of its limit.
+.tran 20n 80u 0 100n
 
 .include regulator_measures.inc
 

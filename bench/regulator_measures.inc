@@ -10,9 +10,21 @@ let vout_error_pct = abs(vout_avg - 1.2) / 1.2 * 100
 let ground_current_ua = (-iin_avg - iload_avg) * 1e6
 
 * START-UP FROM THE 1.7 V CROSSING
+* The last point outside the band and the next one bracket the final entry, which is
+* interpolated, so that the figure does not follow the time step.
 meas tran t_reset when v(rstsrc)=0.8 rise=1
-let outside = abs(v(vout) - 1.2) gt 0.012
-let startup_us = (vecmax(time * outside) - t_reset) * 1e6
+let excess = abs(v(vout) - 1.2) - 0.012
+let outside = excess gt 0
+let exit_index = vecmax(outside * vector(length(time)))
+let t_settled = time[$&exit_index]
+if exit_index < length(time) - 1
+  let entry_index = exit_index + 1
+  let t_entry = time[$&entry_index]
+  let excess_exit = excess[$&exit_index]
+  let excess_entry = excess[$&entry_index]
+  let t_settled = t_settled + (t_entry - t_settled) * excess_exit / (excess_exit - excess_entry)
+end
+let startup_us = (t_settled - t_reset) * 1e6
 
 * OUTPUT WHILE THE LOGIC IS IN RESET
 meas tran ramp_peak max v(vout) from=0 to=$&t_reset

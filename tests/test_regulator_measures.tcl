@@ -12,6 +12,12 @@ test overshoot-margin {the upper stop is nearer} {dict get $over trim_margin_cod
 test overshoot-ground {} {near [dict get $over ground_current_ua] 25.0 0.1} 1
 test overshoot-min {} {near [dict get $over vout_min_v] -0.05 0.001} 1
 
+# COARSE STEPS: the same exit from 1.212 V with a point only every microsecond
+set coarse [figures regulator coarse_steps]
+test coarse-startup {interpolated between the points at 34 and 35 us} {
+    near [dict get $coarse startup_us] 15.726 0.005
+} 1
+
 # LATE DIP: code 13, rises into the band, leaves it again at 50 us
 set dip [figures regulator late_dip]
 test dip-error {} {near [dict get $dip vout_error_pct] 0.4167 0.001} 1
