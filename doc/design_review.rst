@@ -335,3 +335,41 @@ Budget lines missed
 - A1 with ffrc on is 37.1 dB at tt, 37.5 dB at ss and 36.0 dB at ff (gm1 times r1 of the model bench, which holds O1 with ffrc in run state), against 38 dB. Mf's and the sink's output conductance add about 0.8 uS at O1. The regulation row at 50 uA, where the systematic error is largest, reads 0.42 % at tt with FFEN high against 0.26 % with FFEN low (regulator run of the row ground_current_ffen_low).
 - sigma_dI/gm1 of ffrc is 1.07 mV at ss against 1 mV (R31).
 - PSRR at 1 MHz, above.
+
+The whole regulator drawn
+-------------------------
+
+bias, latch, cal_switches, divider and output_cap were drawn last, each by its own script in ``layout/`` and signed off by its own configuration, so that every bench now simulates all ten leaf blocks from their layouts. R43 to R46 are the findings of this work, each of which changed a block, a bench or a planted fault. Unless a row names another run, its figures come from the sign-off run of this tree with every block extracted. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R43
+     - The latch's first-cut input pair (nfet_01v8_lvt, W=2 L=0.5) gave an offset sigma of 8.98 mV and a worst of 19.75 mV over 30 samples at tt on the schematic. With ffrc on O1, half a code integrates to only about 15 mV in 0.5 us, so such a latch can turn a half-LSB residual into a wrong bit.
+     - weak calibration resolution, no row failed
+     - The input pair is W=4 L=0.5, twice the area, and the offset row holds every sample at 15 mV or less at each corner. The gate load on O1 and D1 grows from about 6 to 12 fF.
+     - ``signoff run signoff/latch.toml``: latch_offset 11.75, 11.25 and 12.75 mV at worst over 30 samples at tt, ss and ff, sigma 4.92, 4.68 and 5.72 mV
+   * - R44
+     - Each half of the bias resistor is drawn as two strips so that the halves interleave, and the kit's model puts a head resistance on every strip. The extracted resistor is about 1.5% above the schematic's and the bias current 1.5% below it.
+     - lesser, every row holds
+     - Kept, with the schematic at l=73 a half. The block row holds the reference unit at 1.2 to 2.9 uA after 1 us and 1 ms ramps.
+     - bias_start at tt, ss and ff: 1.975, 1.391 and 2.691 uA extracted against 2.005, 1.413 and 2.732 uA on the schematic; ground_current 35.44 uA (35.95 uA before)
+   * - R45
+     - output_cap as 225 units of 30 x 30 um gives 410 pF of MIM, and the extraction adds 17.8 pF of metal4 strap over the metal3 plates, so VOUT carries 427.8 pF at tt (477.8 pF at ss, 380.5 pF at ff) against 400 pF on the schematic. The output pole falls by about 7%.
+     - lesser, phase margin 1.6 deg lower
+     - Kept: the specification's 400 pF holds at typical, and the loop rows are judged on the extracted array.
+     - output_cap bench at tt, ss and ff; phase_margin 66.4 deg at ff, 50 uA (68.0 deg before); gain_margin 15.13 dB at tt (14.90 dB before)
+   * - R46
+     - With every block extracted a regulator run at tt took 77.3 s and a load step 85.8 s (ngspice alone, idle machine), over the 60 s budget. ngspice caps the step at the print step when ``.tran`` names no maximum. A coarser step then moved the start-up figure by up to 63 ns at ff, because it took the last point outside the band.
+     - CPU budget missed
+     - Maximum steps of 100 ns (regulator) and 50 ns (load step), and the start-up entry into the band interpolated between two points, with a test on a waveform sampled once a microsecond.
+     - regulator 47.7 s and load step 18.8 s; both settings side by side at tt, ss and ff in the README, no figure moved by more than 0.04% of its limit; CI 16.5 minutes on 8 cores
+
+Two more findings changed no block. The planted circuit faults of the bias and the divider patched schematics that are no longer simulated once the blocks are drawn, so they now patch the layout scripts (the resistor's VSS tie shifted by one strip, caught by ground_current at 69.96 uA; the FB bridge one strip too long, caught by regulation_typ at 11.3 %). The first block bench of cal_switches took the O1-G gate's resistance over one span of G for every corner, which put levels that only another corner reaches into each and read 73.4 kohm at ss. The bench now takes the span over which the pass device carries 50 uA to 2 mA at the corner itself (doc/notes/cal-switches-gate-range.md).
+
+The crossings were run again on the fully extracted regulator (doc/crossings.md). Every row holds there except the ground-current rows stated at typical, as before. The worst start-up of 30 mismatch samples at ss is 28.2 us, over the 27 us budget line and within the 30 us row; the nominal ss run reads 26.33 us, so the BOOST phase of R1 is still not added.

@@ -24,70 +24,117 @@ The datasheet, with ports, operating range, results, the model, power-up behavio
 
 ## Results
 
-All figures in the first table come from one `signoff run signoff/pretrimo.toml` of this tree. It simulates error_amp, trim_dac, miller, pass_device and ffrc as extracted from their layouts (capacitance only) and bias, latch, cal_switches, divider and output_cap as schematic netlists (transistors with junction areas and estimated wire loads), so signoff labels every row "met on the schematic". The corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and capacitors high) and ff (1.95 V, 85 C, low). FFEN is high unless the row says otherwise.
+All figures in the first table come from one `signoff run signoff/pretrimo.toml` of this tree, the one that CI ran on a clean clone. Every leaf block (bias, error_amp, trim_dac, cal_switches, latch, miller, pass_device, divider, output_cap and ffrc) is simulated as extracted from its layout (capacitance only), so signoff labels every row "met" on the extracted core. The levels above, `pretrimo_core` and `pretrimo`, are schematic netlists that join the extracted blocks with estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and capacitors high) and ff (1.95 V, 85 C, low). FFEN is high unless the row says otherwise. The column "Before" is the previous sign-off run, in which bias, latch, cal_switches, divider and output_cap were still schematics with estimated wire loads.
 
-| Row | Limit | Worst figure | Bench, corner |
-|---|---|---|---|
-| regulation_typ | at most 1 % | 0.166 % | regulator, tt, 1 mA |
-| regulation | at most 1 % | 0.420 % | regulator, tt, 50 uA (six runs from 0.054 %) |
-| vout_accuracy | at most 1 % | 0.166 % | regulator, tt, 1 mA |
-| vout_accuracy_mismatch | at most 1 % | 0.242 % | regulator, tt, 1 mA, 30 mismatch samples |
-| trim_end_stops | at least 1 LSB | 21 LSB | regulator, tt, 1 mA, 30 mismatch samples (codes 26 to 42) |
-| startup_time | at most 30 us | 26.1 us | regulator, ss, 1 mA |
-| psrr_10k | at least 26 dB | 47.4 dB | psrr, ss, 1 mA |
-| phase_margin | at least 45 deg | 68.0 deg | loop, ff, 50 uA |
-| undershoot | at most 150 mV | 25.4 mV | load_step, tt |
-| ground_current | at most 40 uA | 35.95 uA | regulator, tt, 50 uA |
-| bias_startup | at least 1 uA | 1.41 uA | bias_start, ss, 1 ms ramp |
-| power_up_glitch (project row) | at most 0.3 V | 0.177 V | regulator, ss, 50 uA |
-| calibration_time (project row) | at least 12.0 us | 12.07 us, 13 cycles | regulator, ff, 1 mA |
-| calibration_time_mismatch (project row) | at least 12.0 us | 12.62 us | regulator, tt, 1 mA, 30 mismatch samples |
-| psrr_10k_ffrc (project row) | at least 33 dB | 47.4 dB | psrr, ss, 1 mA |
-| psrr_10k_mismatch (project row) | at least 33 dB | 48.8 dB | psrr, tt, 1 mA, 30 mismatch samples |
-| gain_margin (project row) | at least 12 dB | 14.9 dB | loop, tt, 2 mA |
-| calibration_ripple (project row) | at most 1 % | 0.166 % | regulator, tt, 1 mA, 20 mV at 1 MHz on VIN during calibration |
-| ground_current_ffen_low (project row) | at most 31 uA | 27.67 uA | regulator, tt, 50 uA, FFEN low |
-| psrr_10k_ffen_low (project row) | at least 26 dB | 27.6 dB | psrr, ss, 1 mA, FFEN low |
-| phase_margin_ffen_low (project row) | at least 45 deg | 68.3 deg | loop, ff, 50 uA, FFEN low |
-| offset_sigma (stretch) | at most 3 mV | 0.93 mV | offset, tt, sigma of 30 mismatch samples |
-| psrr_1m (stretch) | at least 20 dB | 9.6 dB, missed | psrr, ss, 1 mA |
-| model_agreement | at most 20 % | 4.3 % | model, tt (2.0 % at ss, 4.2 % at ff), model against the same netlist |
-| logic_bench | 0 | 0 failures | cal_logic, RTL with the model's comparator in Icarus |
-| logic_reset | 0 | 0 unknown outputs | cal_logic, RTL in Icarus |
-| flow_setup_slack | at least 0 ns | 297.57 ns | cal_flow, slow cell corner with 5 % derate, routed |
-| flow_hold_slack | at least 0 ns | 0.107 ns | cal_flow, fast cell corner with 5 % derate, routed |
-| flow_violations | 0 | 0 | cal_flow, detailed route |
+| Row | Limit | Worst figure | Before | Bench, corner |
+|---|---|---|---|---|
+| regulation_typ | at most 1 % | 0.164 % | 0.166 % | regulator, tt, 1 mA |
+| regulation | at most 1 % | 0.418 % | 0.420 % | regulator, tt, 50 uA (six runs from 0.052 %) |
+| vout_accuracy | at most 1 % | 0.164 % | 0.166 % | regulator, tt, 1 mA |
+| vout_accuracy_mismatch | at most 1 % | 0.240 % | 0.242 % | regulator, tt, 1 mA, 30 mismatch samples |
+| trim_end_stops | at least 1 LSB | 26 LSB | 21 LSB | regulator, tt, 1 mA, 30 mismatch samples (codes 26 to 37) |
+| startup_time | at most 30 us | 26.33 us | 26.13 us | regulator, ss, 1 mA |
+| psrr_10k | at least 26 dB | 47.3 dB | 47.4 dB | psrr, ss, 1 mA |
+| phase_margin | at least 45 deg | 66.4 deg | 68.0 deg | loop, ff, 50 uA |
+| undershoot | at most 150 mV | 25.8 mV | 25.4 mV | load_step, tt |
+| ground_current | at most 40 uA | 35.44 uA | 35.95 uA | regulator, tt, 50 uA |
+| bias_startup | at least 1 uA | 1.39 uA | 1.41 uA | bias_start, ss, 1 ms ramp |
+| power_up_glitch (project row) | at most 0.3 V | 0.175 V | 0.177 V | regulator, ss, 50 uA |
+| calibration_time (project row) | at least 12.0 us | 12.07 us, 13 cycles | 12.07 us | regulator, ff, 1 mA |
+| calibration_time_mismatch (project row) | at least 12.0 us | 12.62 us | 12.62 us | regulator, tt, 1 mA, 30 mismatch samples |
+| psrr_10k_ffrc (project row) | at least 33 dB | 47.3 dB | 47.4 dB | psrr, ss, 1 mA |
+| psrr_10k_mismatch (project row) | at least 33 dB | 49.2 dB | 48.8 dB | psrr, tt, 1 mA, 30 mismatch samples |
+| gain_margin (project row) | at least 12 dB | 15.1 dB | 14.9 dB | loop, tt, 2 mA |
+| calibration_ripple (project row) | at most 1 % | 0.164 % | 0.166 % | regulator, tt, 1 mA, 20 mV at 1 MHz on VIN during calibration |
+| ground_current_ffen_low (project row) | at most 31 uA | 27.28 uA | 27.67 uA | regulator, tt, 50 uA, FFEN low |
+| psrr_10k_ffen_low (project row) | at least 26 dB | 27.5 dB | 27.6 dB | psrr, ss, 1 mA, FFEN low |
+| phase_margin_ffen_low (project row) | at least 45 deg | 66.6 deg | 68.3 deg | loop, ff, 50 uA, FFEN low |
+| offset_sigma (stretch) | at most 3 mV | 0.95 mV | 0.93 mV | offset, tt, sigma of 30 mismatch samples |
+| psrr_1m (stretch) | at least 20 dB | 9.45 dB, missed | 9.64 dB | psrr, ss, 1 mA |
+| model_agreement | at most 20 % | 4.5 % | 4.3 % | model, tt (2.1 % at ss, 4.5 % at ff), model against the same netlist |
+| logic_bench | 0 | 0 failures | 0 | cal_logic, RTL with the model's comparator in Icarus |
+| logic_reset | 0 | 0 unknown outputs | 0 | cal_logic, RTL in Icarus |
+| flow_setup_slack | at least 0 ns | 297.57 ns | 297.57 ns | cal_flow, slow cell corner with 5 % derate, routed |
+| flow_hold_slack | at least 0 ns | 0.107 ns | 0.107 ns | cal_flow, fast cell corner with 5 % derate, routed |
+| flow_violations | 0 | 0 | 0 | cal_flow, detailed route |
 
-The two modes differ only in ffrc. Each figure is from the same sign-off run, except the noise (`signoff sim signoff/pretrimo.toml noise --corner tt --at ffen=0,1`), an estimate from `.noise`.
+Three figures moved by more than 10% of their margin between the two runs, all towards more margin:
+
+- trim_end_stops, from 21 to 26 codes of margin. The 30 samples now draw the mismatch of the drawn latch, bias and divider devices too, so every sample's draw is another one, and the codes spread over 26 to 37 instead of 26 to 42.
+- ground_current, from 35.95 to 35.44 uA (margin 4.05 to 4.56 uA). The drawn bias resistor has one more strip head in each half, which lowers the bias current by 1.5% (doc/notes/bias-resistor-segment-heads.md).
+- ground_current_ffen_low, from 27.67 to 27.28 uA (margin 3.33 to 3.72 uA), for the same reason.
+
+The phase margin at ff, 50 uA lost 1.6 deg (7% of its margin), because the drawn output capacitor is 427.8 pF at tt against 400 pF on the schematic (metal4 over the metal3 plates adds 17.8 pF to the 410 pF of the units). The gain margin at 2 mA gained 0.23 dB (8%). The same run also holds the benches' new maximum time step, which moves no figure by more than 0.1% of its limit (section "Run time").
+
+The two modes differ only in ffrc. Each figure is from the same sign-off run, except the noise (`signoff sim signoff/pretrimo.toml noise --corner tt --at ffen=0,1`, every block extracted), an estimate from `.noise`.
 
 | At tt unless stated | FFEN high | FFEN low |
 |---|---|---|
-| Ground current at 50 uA | 35.95 uA | 27.67 uA |
-| PSRR at 10 kHz, worst corner | 47.4 dB (ss) | 27.6 dB (ss) |
-| PSRR at 1 MHz, worst corner | 9.6 dB (ss) | 2.9 dB (ss) |
-| Phase margin at 50 uA, worst corner | 68.0 deg (ff) | 68.3 deg (ff) |
-| Gain margin at 2 mA, worst corner | 14.9 dB (tt) | 14.8 dB (tt) |
-| Output noise, 10 Hz to 100 kHz | 30.0 uV rms | 20.7 uV rms |
+| Ground current at 50 uA | 35.44 uA | 27.28 uA |
+| PSRR at 10 kHz, worst corner | 47.3 dB (ss) | 27.5 dB (ss) |
+| PSRR at 1 MHz, worst corner | 9.45 dB (ss) | 2.84 dB (ss) |
+| Phase margin at 50 uA, worst corner | 66.4 deg (ff) | 66.6 deg (ff) |
+| Gain margin at 2 mA, worst corner | 15.1 dB (tt) | 15.1 dB (tt) |
+| Output noise, 10 Hz to 100 kHz | 30.1 uV rms | 20.7 uV rms |
 
-Each drawn block also has a configuration of its own, `signoff/BLOCK.toml`, whose run checks DRC and LVS and holds one row on the block alone at the three corners, simulated on its extracted netlist.
+## Drawn blocks
 
-| Block | Row | Limit | Worst figure | Area |
+Every leaf block is drawn by one Magic Tcl script in `layout/` and has a configuration of its own, `signoff/BLOCK.toml`, whose run checks DRC and LVS and holds one row on the block alone at the three corners, simulated on its extracted netlist. Rows marked with samples are judged over 30 mismatch samples at each corner named. The areas are the blocks' bounding boxes as signoff measures them, 308,113 um2 in all, of which output_cap takes 77%.
+
+| Block | Row | Limit | Worst figure, extracted | Area |
 |---|---|---|---|---|
 | error_amp | pair_headroom (pair Vds at ss) | at least 105 mV | 212 mV at ss | 2,795 um2 |
-| trim_dac | dac_dnl | at most 0.5 LSB | 0.29 LSB at tt, 30 mismatch samples | 4,833 um2 |
+| trim_dac | dac_dnl | at most 0.5 LSB | 0.29 LSB at tt, 30 samples | 4,833 um2 |
 | miller | miller_rz | at least 1.5 kohm | 4.25 kohm at ff | 39,965 um2 |
-| pass_device | pass_vsg_2ma | at most 1.1 V | 1.057 V at ss | 3,243 um2 |
-| ffrc | ffrc_lf_match | 0.9 to 1.3 | 1.206 at ff | 10,749 um2 |
+| pass_device | pass_vsg_2ma | at most 1.1 V | 1.057 V at ss | 3,242 um2 |
+| ffrc | ffrc_lf_match | 0.9 to 1.3 | 1.205 at ff | 10,749 um2 |
+| bias | bias_unit_current (1 us and 1 ms ramps) | 1.2 to 2.9 uA | 1.39 uA at ss, 2.69 uA at ff | 1,829 um2 |
+| latch | latch_offset | at most 15 mV | 12.75 mV at ff, 30 samples at each corner | 1,256 um2 |
+| cal_switches | og_switch (O1-G gate over the pass gate's range) | at most 5 kohm | 1.93 kohm at tt | 1,947 um2 |
+| divider | divider_ratio | at most 0.275 % | 0.068 % at ss, 30 samples at each corner | 3,546 um2 |
+| output_cap | output_cap_pf | at least 400 pF at tt | 427.8 pF at tt (477.8 at ss, 380.5 at ff) | 237,951 um2 |
 
 | error_amp | trim_dac | miller | pass_device | ffrc |
 |---|---|---|---|---|
 | ![error_amp](doc/images/error_amp.png) | ![trim_dac](doc/images/trim_dac.png) | ![miller](doc/images/miller.png) | ![pass_device](doc/images/pass_device.png) | ![ffrc](doc/images/ffrc.png) |
 
-The mirror of the error amplifier is degenerated with res_high_po source resistors, so it carries a third of the offset variance. F = Gm3/gm1 is 0.562 at tt (0.546 at ss, 0.595 at ff) on the amp_op bench with the schematic, and the mirror is drawn at W3L3 = a W1L1 within 1.2%. The predicted untrimmed sigma is 0.94 mV. The offset bench gave 0.98 mV over 30 samples on the schematic, 0.934 mV over 30 samples with the extracted blocks (row offset_sigma), and 0.938 mV over 100 extracted samples in `make cal-sweep`. ffrc adds the spread of Mf's current against its sink, 0.90 mV at the input at tt (`signoff sim signoff/ffrc.toml ffrc --samples 30 --schematic`), which the trim removes with the rest. The offset sizing (fitted mismatch coefficients, A, B, R, F, a and the areas) is in [doc/offset_sizing.md](doc/offset_sizing.md), the calibration sweep in [doc/cal_sweep.md](doc/cal_sweep.md), the design review with its recorded runs in [doc/design_review.rst](doc/design_review.rst), the crossings in [doc/crossings.md](doc/crossings.md), and the design failures met so far in `doc/notes/`.
+| bias | latch | cal_switches | divider | output_cap |
+|---|---|---|---|---|
+| ![bias](doc/images/bias.png) | ![latch](doc/images/latch.png) | ![cal_switches](doc/images/cal_switches.png) | ![divider](doc/images/divider.png) | ![output_cap](doc/images/output_cap.png) |
+
+The planted circuit faults of the bias and the divider sit in their layout scripts, since the schematics of drawn blocks are no longer simulated. One shifts the resistor's VSS tie by a strip, which grounds the middle of the bias resistor and doubles every bias current (caught by ground_current at 69.96 uA). The other draws the divider's FB bridge one strip too long, which shorts two units and puts VOUT near 1.33 V (caught by regulation_typ at 11.3 %, and it moves the model's beta).
+
+## Run time
+
+With every block extracted the netlists hold 1,123 MOS devices, 484 of them the pass device's fingers. ngspice caps its time step at the print step when `.tran` names no maximum, so the regulator took a point every 15 ns even where nothing moves. The regulator bench now allows steps of up to 100 ns and the load step 50 ns, and the start-up measure interpolates the entry into the band (doc/notes/transient-step-cap.md). The times are ngspice alone on an idle 8-core machine, on the run decks that `signoff sim signoff/pretrimo.toml regulator --corner tt --at iload=1e-3 --samples 0` and `signoff sim signoff/pretrimo.toml load_step --corner tt` write, with every block extracted.
+
+| Run | Before | After |
+|---|---|---|
+| Regulator, tt, 1 mA, 80 us with calibration | 77.3 s (5,999 points) | 47.7 s (3,082 points) |
+| Load step, tt | 85.8 s (9,008 points) | 18.8 s (1,810 points) |
+| CI on a clean clone, 8 cores | 13.6 min (previous design, five blocks extracted) | 16.5 min |
+
+The earlier figure of 51 s a regulator run was with four blocks extracted and the old step cap. The same benches with both settings, every block extracted (`signoff sim ... --corner tt,ss,ff`, regulator at 1 mA with its ripple and FFEN-low runs, and the load step):
+
+| Figure | Limit | tt, 20 ns / 100 ns | ss | ff |
+|---|---|---|---|---|
+| startup_us | 30 us | 21.1795 / 21.1841 | 26.3345 / 26.3349 | 17.7437 / 17.7439 |
+| startup_us, FFEN low | 30 us | 21.3156 / 21.3201 | 26.5412 / 26.5409 | 17.8925 / 17.8926 |
+| calibration_us | 12 us | 12.6184 / 12.6234 | 12.5056 / 12.5056 | 12.0701 / 12.0701 |
+| vout_error_pct | 1 % | 0.16367 / 0.16367 | 0.10067 / 0.10067 | 0.02350 / 0.02350 |
+| ground_current_ua | 40 uA | 35.406 / 35.406 | 25.568 / 25.568 | 48.206 / 48.206 |
+| vout_ramp_peak_v | 0.3 V | 0.016872 / 0.016869 | 0.024077 / 0.024070 | 0.017844 / 0.017838 |
+| undershoot_mv, 10 ns / 50 ns | 150 mV | 25.768 / 25.765 | 23.580 / 23.578 | 24.252 / 24.257 |
+
+The largest move is 5 ns on calibration_us at tt, 0.04% of its limit.
+
+## Design notes
+
+The mirror of the error amplifier is degenerated with res_high_po source resistors, so it carries a third of the offset variance. F = Gm3/gm1 is 0.562 at tt (0.546 at ss, 0.595 at ff) on the amp_op bench with the schematic, and the mirror is drawn at W3L3 = a W1L1 within 1.2%. The predicted untrimmed sigma is 0.94 mV. The offset bench gave 0.98 mV over 30 samples on the schematic, 0.948 mV over 30 samples on the extracted blocks (row offset_sigma), and 0.938 mV over 100 samples in `make cal-sweep`, which was last run on the previous design with five blocks extracted. ffrc adds the spread of Mf's current against its sink, 0.90 mV at the input at tt (`signoff sim signoff/ffrc.toml ffrc --samples 30 --schematic`), which the trim removes with the rest. The offset sizing (fitted mismatch coefficients, A, B, R, F, a and the areas) is in [doc/offset_sizing.md](doc/offset_sizing.md), the calibration sweep in [doc/cal_sweep.md](doc/cal_sweep.md), the design review with its recorded runs in [doc/design_review.rst](doc/design_review.rst), the crossings in [doc/crossings.md](doc/crossings.md), and the design failures met so far in `doc/notes/`.
 
 ffrc feeds Mf, a pfet_01v8_hvt from VIN into O1, from the gate of its own diode, and holds that gate with a MIM capacitor Cx above a corner near 280 kHz. Below the corner the injection is s K Cx (K = 8, Mf to diode), set against the Miller branch's s Cc, and above it gm_f Cx/(Cx + C_gv), set against 1/Rz. The first match is a ratio of capacitors and gives the rejection at 10 kHz. The second needs more current than the ground-current limit allows, so PSRR at 1 MHz stays near 10 dB. While CAL is high, Cx hangs on a copy of the diode and Mf's gate follows VIN, so a ramping or rippling supply during calibration stays common to O1 and D1.
 
-The design misses some budget lines of "Pretrimo architecture" that no row states. The first-stage gain is 37.1 dB at tt with ffrc on (36.0 dB at ff) against 38 dB, from gm1 and r1 of the model bench. The unity-gain frequency at 50 uA, tt is 240 kHz, below the 300 to 330 kHz window. miller takes 39,965 um2 against the 33,000 um2 budget for Cc, because the MIM generator's unit pitch is 33 x 32 um for a 30 um plate. ffrc's current spread is 1.07 mV at the input at ss against 1 mV. The ground current, which the specification states at typical, is higher at the hot corners with ffrc on. These are written up in the design review and `doc/notes/`.
+The design misses some budget lines of "Pretrimo architecture" that no row states. The first-stage gain is 37.1 dB at tt with ffrc on (36.0 dB at ff) against 38 dB, from gm1 and r1 of the model bench. The unity-gain frequency at 50 uA, tt is 233 kHz, below the 300 to 330 kHz window. miller takes 39,965 um2 against the 33,000 um2 budget for Cc, because the MIM generator's unit pitch is 33 x 32 um for a 30 um plate. ffrc's current spread is 1.07 mV at the input at ss against 1 mV. The start-up at ss reaches 28.2 us in the worst of 30 mismatch samples (`make crossings`) against the 27 us budget, with 26.33 us on the nominal run. The ground current, which the specification states at typical, is higher at the hot corners with ffrc on. These are written up in the design review and `doc/notes/`.
 
 ## Setup and test
 
@@ -99,13 +146,13 @@ apt-get install -y make tcl
 make check
 ```
 
-`make check` compiles the logic, checks the generated netlists against their generator, draws the layouts, runs the Tcl tests in `tests/`, runs `signoff run` whole on every configuration in `signoff/` (the regulator and the five drawn blocks), and prints `signoff/pending`. The regulator's configuration includes three command benches: `model` (block runs, the behavioural model and the transistor load step at each corner), `cal_logic` (the logic's self-checking testbench and reset test in Icarus) and `cal_flow` (the kit's OpenROAD flow on the logic). `.ci/run` does the same on a clean clone.
+`make check` compiles the logic, checks the generated netlists against their generator, draws the layouts, runs the Tcl tests in `tests/`, runs `signoff run` whole on every configuration in `signoff/` (the regulator and the ten drawn blocks), and prints `signoff/pending`. The regulator's configuration includes three command benches: `model` (block runs, the behavioural model and the transistor load step at each corner), `cal_logic` (the logic's self-checking testbench and reset test in Icarus) and `cal_flow` (the kit's OpenROAD flow on the logic). `.ci/run` does the same on a clean clone.
 
 | Target | What it runs |
 |---|---|
-| `make` | compiles `rtl/` for d_cosim into `build/rtl/`, checks `design/trim_dac.spice` against its generator, and draws the layouts into `build/layout/` |
+| `make` | compiles `rtl/` for d_cosim into `build/rtl/`, checks `design/trim_dac.spice` and `design/output_cap.spice` against their generators, and draws the layouts into `build/layout/` |
 | `make layout` | runs each `layout/BLOCK.tcl` in Magic and writes `build/layout/BLOCK.mag` and `BLOCK.gds` |
-| `make pex` | extracts the drawn blocks with `signoff extract` into `build/extracted/` |
+| `make pex` | extracts the ten drawn blocks with `signoff extract` into `build/extracted/` |
 | `make plots` | runs the datasheet's benches into `build/plots` and draws `doc/images/*.png` with gnuplot, and the layouts with KLayout's Python module (`$PYTHON_EXE`) |
 | `make cal-sweep` | the model with the real logic over 1,000 offsets and the transistor regulator over 100 mismatch samples at tt, written to `doc/cal_sweep.md` (outside CI, about 25 minutes on 8 cores) |
 | `make model-params` | the model bench at tt, copied to `model/tt.params` for the logic bench and the sweep |
@@ -120,12 +167,12 @@ make check
 | Folder | Contents |
 |---|---|
 | `design/` | one SPICE subcircuit a block, and the levels `pretrimo_core` and `pretrimo` |
-| `layout/` | one Magic Tcl script a drawn block |
+| `layout/` | one Magic Tcl script a leaf block, every one drawn |
 | `crossings/` | the configuration of the crossings, outside CI |
 | `rtl/` | `cal_logic.sv` and its d_cosim wrapper `cal_cosim.sv` |
 | `model/` | the behavioural model `pretrimo_model.sv`, its load-step testbench and the typical parameters |
 | `flow/` | the OpenROAD flow configuration and constraints of `cal_logic` |
 | `bench/` | ngspice decks, one a bench, the Tcl scripts of the command benches and the SystemVerilog testbenches of the logic and the sweep |
-| `scripts/` | the trim DAC netlist generator, the mismatch fit, the calibration sweep and the plot scripts |
+| `scripts/` | the trim DAC and output capacitor netlist generators, the mismatch fit, the calibration sweep and the plot scripts |
 | `tests/` | Tcl tests of the project's own measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the regulator and of each drawn block, the locked limits and the pending list |

@@ -30,39 +30,41 @@ The corners of every run below are tt (1.8 V, 27 C, resistors and capacitors typ
 
 ## Results
 
-Every figure comes from `signoff run signoff/pretrimo.toml` on this tree unless the last column names another run. "Extracted" means that error_amp, trim_dac, miller, pass_device and ffrc are simulated from their drawn layouts (capacitance only) and the other blocks from their schematics. The worst corner is given, with FFEN high unless the row says otherwise.
+Every figure comes from `signoff run signoff/pretrimo.toml` on this tree unless the last column names another run. "Extracted" means that every leaf block (bias, error_amp, trim_dac, cal_switches, latch, miller, pass_device, divider, output_cap and ffrc) is simulated from its drawn layout (capacitance only), joined by the schematic levels above with their estimated wire loads. The worst corner is given, with FFEN high unless the row says otherwise.
 
 | Row | Limit | Figure | Bench, corner, netlist |
 |---|---|---|---|
-| regulation_typ | at most 1 % | 0.166 % | regulator, tt, 1 mA, extracted |
-| regulation | at most 1 % | 0.420 % | regulator, tt, 50 uA, extracted |
-| vout_accuracy | at most 1 % | 0.166 % | regulator, tt, 1 mA, extracted |
-| vout_accuracy_mismatch | at most 1 % | 0.242 % | regulator, tt, 1 mA, 30 mismatch samples, extracted |
-| trim_end_stops | at least 1 LSB | 21 LSB | regulator, tt, 1 mA, 30 mismatch samples, extracted |
-| startup_time | at most 30 us | 26.13 us | regulator, ss, 1 mA, extracted |
-| psrr_10k | at least 26 dB | 47.40 dB | psrr, ss, 1 mA, extracted |
-| phase_margin | at least 45 deg | 68.0 deg | loop, ff, 50 uA, extracted |
-| undershoot | at most 150 mV | 25.4 mV | load_step, tt, extracted |
-| ground_current | at most 40 uA | 35.95 uA | regulator, tt, 50 uA, extracted |
-| bias_startup | at least 1 uA | 1.41 uA | bias_start, ss, 1 ms ramp, schematic |
-| model_agreement | at most 20 % | 4.34 % | model, tt, model against extracted |
+| regulation_typ | at most 1 % | 0.164 % | regulator, tt, 1 mA, extracted |
+| regulation | at most 1 % | 0.418 % | regulator, tt, 50 uA, extracted |
+| vout_accuracy | at most 1 % | 0.164 % | regulator, tt, 1 mA, extracted |
+| vout_accuracy_mismatch | at most 1 % | 0.240 % | regulator, tt, 1 mA, 30 mismatch samples, extracted |
+| trim_end_stops | at least 1 LSB | 26 LSB | regulator, tt, 1 mA, 30 mismatch samples, extracted |
+| startup_time | at most 30 us | 26.33 us | regulator, ss, 1 mA, extracted |
+| psrr_10k | at least 26 dB | 47.30 dB | psrr, ss, 1 mA, extracted |
+| phase_margin | at least 45 deg | 66.4 deg | loop, ff, 50 uA, extracted |
+| undershoot | at most 150 mV | 25.8 mV | load_step, tt, extracted |
+| ground_current | at most 40 uA | 35.44 uA | regulator, tt, 50 uA, extracted |
+| bias_startup | at least 1 uA | 1.39 uA | bias_start, ss, 1 ms ramp, extracted |
+| model_agreement | at most 20 % | 4.50 % | model, tt, model against extracted |
 | logic_bench | 0 | 0 failures | cal_logic, RTL and model |
 | logic_reset | 0 | 0 unknown outputs | cal_logic, RTL in Icarus |
 | flow_setup_slack | at least 0 ns | 297.57 ns | cal_flow, slow cell corner, routed |
 | flow_hold_slack | at least 0 ns | 0.107 ns | cal_flow, fast cell corner, routed |
 | flow_violations | 0 | 0 | cal_flow, detailed route |
-| power_up_glitch (project row) | at most 0.3 V | 0.177 V | regulator, ss, 50 uA, extracted |
+| power_up_glitch (project row) | at most 0.3 V | 0.175 V | regulator, ss, 50 uA, extracted |
 | calibration_time (project row) | at least 12.0 us | 12.07 us (13 cycles) | regulator, ff, 1 mA, extracted |
 | calibration_time_mismatch (project row) | at least 12.0 us | 12.62 us | regulator, tt, 1 mA, 30 mismatch samples, extracted |
-| psrr_10k_ffrc (project row) | at least 33 dB | 47.40 dB | psrr, ss, 1 mA, extracted |
-| psrr_10k_mismatch (project row) | at least 33 dB | 48.81 dB | psrr, tt, 1 mA, 30 mismatch samples, extracted |
-| gain_margin (project row) | at least 12 dB | 14.90 dB | loop, tt, 2 mA, extracted |
-| calibration_ripple (project row) | at most 1 % | 0.166 % | regulator, tt, 1 mA, 20 mV at 1 MHz on VIN from the release of RST_N to the fall of CAL, extracted |
-| ground_current_ffen_low (project row) | at most 31 uA | 27.67 uA | regulator, tt, 50 uA, FFEN low, extracted |
-| psrr_10k_ffen_low (project row) | at least 26 dB | 27.57 dB | psrr, ss, 1 mA, FFEN low, extracted |
-| phase_margin_ffen_low (project row) | at least 45 deg | 68.3 deg | loop, ff, 50 uA, FFEN low, extracted |
-| offset_sigma (stretch) | at most 3 mV | 0.934 mV | offset, tt, sigma of 30 mismatch samples, extracted |
-| psrr_1m (stretch) | at least 20 dB | 9.64 dB, missed | psrr, ss, 1 mA, extracted |
+| psrr_10k_ffrc (project row) | at least 33 dB | 47.30 dB | psrr, ss, 1 mA, extracted |
+| psrr_10k_mismatch (project row) | at least 33 dB | 49.17 dB | psrr, tt, 1 mA, 30 mismatch samples, extracted |
+| gain_margin (project row) | at least 12 dB | 15.13 dB | loop, tt, 2 mA, extracted |
+| calibration_ripple (project row) | at most 1 % | 0.164 % | regulator, tt, 1 mA, 20 mV at 1 MHz on VIN from the release of RST_N to the fall of CAL, extracted |
+| ground_current_ffen_low (project row) | at most 31 uA | 27.28 uA | regulator, tt, 50 uA, FFEN low, extracted |
+| psrr_10k_ffen_low (project row) | at least 26 dB | 27.48 dB | psrr, ss, 1 mA, FFEN low, extracted |
+| phase_margin_ffen_low (project row) | at least 45 deg | 66.6 deg | loop, ff, 50 uA, FFEN low, extracted |
+| offset_sigma (stretch) | at most 3 mV | 0.948 mV | offset, tt, sigma of 30 mismatch samples, extracted |
+| psrr_1m (stretch) | at least 20 dB | 9.45 dB, missed | psrr, ss, 1 mA, extracted |
+
+The README lists these against the previous run, in which bias, latch, cal_switches, divider and output_cap were schematics with estimated wire loads, and names the three figures that moved by more than 10% of their margin.
 
 The flow places cal_logic in 121 cells of sky130_fd_sc_hd, tap cells included, with 18 flip-flops, on a 70 x 70 um die, timed at ss_100C_1v60 and ff_n40C_1v95 with a derate of 5% on every delay.
 
@@ -72,47 +74,47 @@ ffrc is the only difference between the modes. The figures are from the sign-off
 
 | Item | FFEN high | FFEN low | Run |
 |---|---|---|---|
-| Ground current at 50 uA, tt | 35.95 uA | 27.67 uA | regulator, extracted |
-| PSRR at 10 kHz, tt / ss / ff | 53.4 / 47.4 / 47.7 dB | 29.1 / 27.6 / 30.8 dB | psrr, 1 mA, extracted |
-| PSRR at 1 MHz, tt / ss / ff | 10.3 / 9.6 / 10.6 dB | 3.2 / 2.9 / 3.2 dB | psrr, 1 mA, extracted |
-| Phase margin at 50 uA, tt / ss / ff | 71.4 / 75.2 / 68.0 deg | 71.6 / 75.2 / 68.3 deg | loop, extracted |
-| Gain margin at 2 mA, tt / ss / ff | 14.9 / 15.4 / 15.5 dB | 14.8 / 15.3 / 15.5 dB | loop, extracted |
-| Output noise at 1 / 10 / 100 kHz, tt | 200 / 102 / 75 nV/rtHz | 96 / 67 / 58 nV/rtHz | noise, 1 mA, extracted, `signoff sim signoff/pretrimo.toml noise --corner tt --at ffen=0,1` |
-| Output noise, 10 Hz to 100 kHz, tt | 30.0 uV rms | 20.7 uV rms | the same run |
-| VIN 1.7 to 1.95 V in 1 us, overshoot, tt | 7.6 mV | 98.6 mV | line_step, 1 mA, extracted, `signoff sim signoff/pretrimo.toml line_step --corner tt --at ffen=0,1` |
-| VIN 1.95 to 1.7 V in 1 us, undershoot, tt | 60.9 mV | 105.4 mV | the same run |
+| Ground current at 50 uA, tt | 35.44 uA | 27.28 uA | regulator, extracted |
+| PSRR at 10 kHz, tt / ss / ff | 53.1 / 47.3 / 47.6 dB | 29.0 / 27.5 / 30.7 dB | psrr, 1 mA, extracted |
+| PSRR at 1 MHz, tt / ss / ff | 10.1 / 9.5 / 10.4 dB | 3.1 / 2.8 / 3.1 dB | psrr, 1 mA, extracted |
+| Phase margin at 50 uA, tt / ss / ff | 69.8 / 73.6 / 66.4 deg | 70.0 / 73.6 / 66.6 deg | loop, extracted |
+| Gain margin at 2 mA, tt / ss / ff | 15.1 / 15.5 / 15.8 dB | 15.1 / 15.5 / 15.7 dB | loop, extracted |
+| Output noise at 1 / 10 / 100 kHz, tt | 200 / 103 / 75 nV/rtHz | 96 / 67 / 58 nV/rtHz | noise, 1 mA, extracted, `signoff sim signoff/pretrimo.toml noise line_step --corner tt --at ffen=0,1` |
+| Output noise, 10 Hz to 100 kHz, tt | 30.1 uV rms | 20.7 uV rms | the same run |
+| VIN 1.7 to 1.95 V in 1 us, overshoot, tt | 7.8 mV | 99.2 mV | line_step, 1 mA, extracted, the same run |
+| VIN 1.95 to 1.7 V in 1 us, undershoot, tt | 62.1 mV | 106.5 mV | the same run |
 
 - ffrc's own noise reaches VOUT through O1, mostly the flicker noise of Mf, its diode and the sink, which is why the low-frequency density doubles.
 - On a falling VIN the Miller branch asks for Cc dVIN/dt, 16 uA for 0.25 V in 1 us, while Mf can give up at most its 8 uA. It then runs out, and the loop supplies the rest, so the undershoot is larger than the overshoot.
-- The load step's release (1 to 0.1 mA in 5 us) overshoots by 32.4 mV at tt, 30.6 mV at ss and 29.3 mV at ff (load_step, extracted, the sign-off run).
+- The load step's release (1 to 0.1 mA in 5 us) overshoots by 32.6 mV at tt, 30.8 mV at ss and 29.4 mV at ff (load_step, extracted, the sign-off run).
 
 ![Line step](images/line_step.png)
 
 ## Model
 
-`model/pretrimo_model.sv` is a SystemVerilog module with real-valued state, stepped every 1 ns in Icarus. A system team can run it in place of the transistors. Its parameters are read from a file that the bench `model` writes at each corner from runs of the blocks themselves. The first stage is gm1 into r1 and c_o1 with the tail current as its slew limit, characterised with ffrc in run state at O1, so r1 and c_o1 include Mf and its sink. The pass device has gm and gds that follow a power of the load current between 0.1 and 1 mA. Rz and Cc run from G to VOUT, with Cgs, Cgd, the drain capacitance, the 400 pF and the divider at VOUT. In calibration the module is the latch: it compares the input-referred residual offset of the trim code on each rise of LCLK.
+`model/pretrimo_model.sv` is a SystemVerilog module with real-valued state, stepped every 1 ns in Icarus. A system team can run it in place of the transistors. Its parameters are read from a file that the bench `model` writes at each corner from runs of the blocks themselves. The first stage is gm1 into r1 and c_o1 with the tail current as its slew limit, characterised with ffrc in run state at O1, so r1 and c_o1 include Mf and its sink. The pass device has gm and gds that follow a power of the load current between 0.1 and 1 mA. Rz and Cc run from G to VOUT, with Cgs, Cgd, the drain capacitance, the output capacitor and the divider at VOUT. In calibration the module is the latch: it compares the input-referred residual offset of the trim code on each rise of LCLK.
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
-| gm1 (uS) | 152.0 | 140.4 | 166.7 |
-| r1 (Mohm) | 0.471 | 0.536 | 0.380 |
+| gm1 (uS) | 150.4 | 138.8 | 165.1 |
+| r1 (Mohm) | 0.476 | 0.542 | 0.383 |
 | A1 = gm1 r1 (dB) | 37.1 | 37.5 | 36.0 |
 | c_o1 (pF) | 1.51 | 1.49 | 1.55 |
-| i_tail (uA) | 19.7 | 13.8 | 26.4 |
+| i_tail (uA) | 19.4 | 13.6 | 26.0 |
 | gm of the pass device at 0.1 / 1 mA (mS) | 1.73 / 15.8 | 1.96 / 20.1 | 1.72 / 13.8 |
 | Cgs at 0.1 / 1 mA (pF) | 3.95 / 4.46 | 4.01 / 4.64 | 3.99 / 4.38 |
 | Rz (kohm) | 4.82 | 5.31 | 4.26 |
 | Cc (pF) | 68.4 | 76.4 | 60.9 |
-| Output capacitor (pF) | 400 | 447 | 355 |
-| One trim code at the input (mV) | 0.524 | 0.397 | 0.683 |
+| Output capacitor (pF) | 427.8 | 477.8 | 380.5 |
+| One trim code at the input (mV) | 0.522 | 0.397 | 0.680 |
 
 | Corner | Model undershoot | Transistor undershoot | Difference |
 |---|---|---|---|
-| tt | 24.32 mV | 25.43 mV | 4.3 % |
-| ss | 22.83 mV | 23.29 mV | 2.0 % |
-| ff | 22.91 mV | 23.92 mV | 4.2 % |
+| tt | 24.61 mV | 25.77 mV | 4.5 % |
+| ss | 23.08 mV | 23.58 mV | 2.1 % |
+| ff | 23.18 mV | 24.26 mV | 4.5 % |
 
-The parameters and the undershoots come from the model bench in the sign-off run, on the extracted blocks. The model holds no supply, so ffrc appears in it only through r1 and c_o1. The model leaves out the on-resistance of the O1 to G switch, the voltage dependence of the capacitances, and every pole of the first stage other than its output node. Over the calibration sweep at tt its mean VOUT error is 0.179 %, against 0.171 % for the transistors' 100 samples.
+The parameters and the undershoots come from the model bench in the sign-off run, on the extracted blocks. The model holds no supply, so ffrc appears in it only through r1 and c_o1. The model leaves out the on-resistance of the O1 to G switch, the voltage dependence of the capacitances, and every pole of the first stage other than its output node. Over the calibration sweep at tt, last run on the previous design with five blocks extracted, its mean VOUT error is 0.179 %, against 0.171 % for the transistors' 100 samples.
 
 ![Load step](images/load_step.png)
 
@@ -143,9 +145,9 @@ The logic holds CAL high from reset. CAL opens the switch between the first stag
 
 | Item | Figure | Run |
 |---|---|---|
-| Reset to the fall of CAL | 13 cycles, 12.6 us | regulator, tt, 1 mA, extracted (calibration_us) |
-| VIN at 1.7 V to VOUT within 1 % | 21.06 us at tt, 26.13 us at ss | regulator, 1 mA, extracted (startup_us) |
-| Peak VOUT while VIN ramps in reset | 0.177 V | regulator, ss, 50 uA, extracted (power_up_glitch) |
+| Reset to the fall of CAL | 13 cycles, 12.62 us | regulator, tt, 1 mA, extracted (calibration_us) |
+| VIN at 1.7 V to VOUT within 1 % | 21.18 us at tt, 26.33 us at ss | regulator, 1 mA, extracted (startup_us) |
+| Peak VOUT while VIN ramps in reset | 0.175 V | regulator, ss, 50 uA, extracted (power_up_glitch) |
 | VOUT without a clock | 1.1 uV, CAL high, 35.5 uA from VIN (26.4 uA with FFEN low) | regulator, tt, 1 mA, clock held low, extracted |
 
 - The output glitch comes from the bench's 1.0 V reference, which is present while VIN is still low and back-drives FB through the input switches. The G pull-up holds it below 0.3 V at every corner.
@@ -159,11 +161,11 @@ The logic holds CAL high from reset. CAL opens the switch between the first stag
 
 | Item | Figure | Run |
 |---|---|---|
-| PSRR at 10 kHz | 53.4 dB at tt, 47.4 dB at ss | psrr, 1 mA, extracted |
-| PSRR at 1 MHz | 9.6 dB at ss | psrr, 1 mA, extracted |
-| Phase margin, 50 uA / 2 mA | 68.0 / 110.9 deg at ff | loop, extracted |
-| Gain margin at 2 mA | 14.9 dB at tt | loop, extracted |
-| Unity-gain frequency at 50 uA | 240 kHz at tt | loop, extracted |
+| PSRR at 10 kHz | 53.1 dB at tt, 47.3 dB at ss | psrr, 1 mA, extracted |
+| PSRR at 1 MHz | 9.45 dB at ss | psrr, 1 mA, extracted |
+| Phase margin, 50 uA / 2 mA | 66.4 / 110.3 deg at ff | loop, extracted |
+| Gain margin at 2 mA | 15.1 dB at tt | loop, extracted |
+| Unity-gain frequency at 50 uA | 233 kHz at tt | loop, extracted |
 
 The rejection at 10 kHz comes from ffrc's low-frequency match, K Cx against Cc, a ratio of MIM capacitors. At 1 MHz ffrc delivers 0.50 to 0.76 of the current that the Miller branch needs (block bench), which leaves the stretch row missed. The noise bench has no row, so CI does not run it. Its figures (section "Modes") are an estimate from `.noise` in run state with the sparse solver. ngspice has no periodic noise analysis, so the clocked calibration contributes nothing to it, and the loop is linearised at its operating point.
 
@@ -173,23 +175,44 @@ The rejection at 10 kHz comes from ffrc's low-frequency match, K Cx against Cc, 
 
 ## Drawn blocks
 
+Every leaf block is drawn, and each passes DRC, LVS and one row of its own in `signoff/BLOCK.toml` at tt, ss and ff, on its extracted netlist. The areas are the bounding boxes that signoff measures. The ten blocks take 308,113 um2, of which output_cap is 237,951 um2 (77%) and the three blocks that hold MIM capacitors (output_cap, miller and ffrc) 288,665 um2 (94%). The blocks are not yet joined into one macro, so the IP's area is the sum of its blocks until the macro's bounding box is drawn.
+
 | Block | Area | Row on the block alone | Worst figure, extracted |
 |---|---|---|---|
 | error_amp | 2,795 um2 | pair_headroom at least 105 mV | 212 mV at ss |
 | trim_dac | 4,833 um2 | dac_dnl at most 0.5 LSB | 0.29 LSB, 30 mismatch samples at tt |
 | miller | 39,965 um2 | miller_rz at least 1.5 kohm | 4.25 kohm at ff |
-| pass_device | 3,243 um2 | pass_vsg_2ma at most 1.1 V | 1.057 V at ss |
-| ffrc | 10,749 um2 | ffrc_lf_match 0.9 to 1.3 | 1.206 at ff |
+| pass_device | 3,242 um2 | pass_vsg_2ma at most 1.1 V | 1.057 V at ss |
+| ffrc | 10,749 um2 | ffrc_lf_match 0.9 to 1.3 | 1.205 at ff |
+| bias | 1,829 um2 | bias_unit_current 1.2 to 2.9 uA after 1 us and 1 ms ramps | 1.39 uA at ss, 2.69 uA at ff |
+| latch | 1,256 um2 | latch_offset at most 15 mV | 12.75 mV at ff, 30 mismatch samples at each corner |
+| cal_switches | 1,947 um2 | og_switch at most 5 kohm | 1.93 kohm at tt |
+| divider | 3,546 um2 | divider_ratio at most 0.275 % | 0.068 % at ss, 30 mismatch samples at each corner |
+| output_cap | 237,951 um2 | output_cap_pf at least 400 pF at tt | 427.8 pF |
+
+The output capacitor is 225 units of 30 x 30 um. The extracted capacitance from VOUT to VSS, at 10 kHz on the output_cap bench (`signoff sim signoff/output_cap.toml output_cap --corner tt,ss,ff`), is:
+
+| Corner | Capacitors | Output capacitance |
+|---|---|---|
+| tt | typical | 427.8 pF |
+| ss | high | 477.8 pF |
+| ff | low | 380.5 pF |
+
+410 pF of it is the units' own (2.0 fF/um2 and 0.19 fF/um at tt). The rest is the generator's metal4 straps over the metal3 plates outside the MIM areas, which the extraction adds. The specification's 400 pF is met at typical. The loop rows are judged with the low value at ff.
 
 | error_amp | trim_dac | miller | pass_device | ffrc |
 |---|---|---|---|---|
 | ![error_amp](images/error_amp.png) | ![trim_dac](images/trim_dac.png) | ![miller](images/miller.png) | ![pass_device](images/pass_device.png) | ![ffrc](images/ffrc.png) |
 
+| bias | latch | cal_switches | divider | output_cap |
+|---|---|---|---|---|
+| ![bias](images/bias.png) | ![latch](images/latch.png) | ![cal_switches](images/cal_switches.png) | ![divider](images/divider.png) | ![output_cap](images/output_cap.png) |
+
 ## Not covered
 
-- bias, latch, cal_switches, divider and output_cap are not drawn. They are simulated as schematics with junction areas and estimated wire loads.
-- Mismatch is run at tt only (30 samples in CI, 100 in the sweep). The crossings and the 30-sample runs at ss and ff were made outside CI and are recorded in `doc/crossings.md`.
-- The first-stage gain with ffrc on is 36.0 to 37.5 dB against the 38 dB budget, the unity-gain frequency at 50 uA is below its 300 to 330 kHz window, miller is larger than its area budget, and ffrc's current spread is 1.07 mV at the input at ss against 1 mV. No row of the specification states these, and every row holds.
+- The blocks are drawn but not yet joined into one macro. The wiring between them is in the simulation only as the estimated wire loads of `pretrimo_core` (Cw_g, Cw_o1, Cw_d1, Cw_fb, Cw_nbias).
+- Mismatch in the regulator rows is run at tt only (30 samples in CI, 100 in the sweep), and in the latch and divider block rows at tt, ss and ff. The crossings and the 30-sample runs at ss and ff were made outside CI and are recorded in `doc/crossings.md`.
+- The first-stage gain with ffrc on is 36.0 to 37.5 dB against the 38 dB budget, the unity-gain frequency at 50 uA is below its 300 to 330 kHz window, miller is larger than its area budget, ffrc's current spread is 1.07 mV at the input at ss against 1 mV, and the start-up at ss reaches 28.2 us in the worst of 30 mismatch samples against the 27 us budget. No row of the specification states these, and every row holds.
 - Noise is an estimate, as stated above. The supply rejection at 1 MHz misses the stretch row, because ffrc's current within the ground-current limit covers only part of the Miller branch's (the design review's attempts).
 - The ground current is stated at typical. With FFEN high it is higher at the hot corners, as the crossings record shows.
 - No watchdog closes the loop if the clock never runs.
