@@ -149,7 +149,7 @@ plot '$codes' using (\$1-0.2):(100*\$2/model_sum) with boxes title 'model, 1,000
 "
 
 # DRAWN BLOCKS
-foreach block {error_amp trim_dac miller pass_device ffrc} {
+foreach block {error_amp trim_dac miller pass_device ffrc bias latch cal_switches divider output_cap} {
     exec $env(PYTHON_EXE) scripts/plot_layout.py build/layout/$block.gds $images/$block.png
 }
 puts "plot_datasheet: wrote doc/images"

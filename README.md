@@ -130,7 +130,7 @@ The largest move is 5 ns on calibration_us at tt, 0.04% of its limit.
 
 ## Design notes
 
-The mirror of the error amplifier is degenerated with res_high_po source resistors, so it carries a third of the offset variance. F = Gm3/gm1 is 0.562 at tt (0.546 at ss, 0.595 at ff) on the amp_op bench with the schematic, and the mirror is drawn at W3L3 = a W1L1 within 1.2%. The predicted untrimmed sigma is 0.94 mV. The offset bench gave 0.98 mV over 30 samples on the schematic, 0.948 mV over 30 samples on the extracted blocks (row offset_sigma), and 0.938 mV over 100 samples in `make cal-sweep`, which was last run on the previous design with five blocks extracted. ffrc adds the spread of Mf's current against its sink, 0.90 mV at the input at tt (`signoff sim signoff/ffrc.toml ffrc --samples 30 --schematic`), which the trim removes with the rest. The offset sizing (fitted mismatch coefficients, A, B, R, F, a and the areas) is in [doc/offset_sizing.md](doc/offset_sizing.md), the calibration sweep in [doc/cal_sweep.md](doc/cal_sweep.md), the design review with its recorded runs in [doc/design_review.rst](doc/design_review.rst), the crossings in [doc/crossings.md](doc/crossings.md), and the design failures met so far in `doc/notes/`.
+The mirror of the error amplifier is degenerated with res_high_po source resistors, so it carries a third of the offset variance. F = Gm3/gm1 is 0.562 at tt (0.546 at ss, 0.595 at ff) on the amp_op bench with the schematic, and the mirror is drawn at W3L3 = a W1L1 within 1.2%. The predicted untrimmed sigma is 0.94 mV. The offset bench gave 0.98 mV over 30 samples on the schematic, 0.948 mV over 30 samples on the extracted blocks (row offset_sigma), and 1.037 mV over 100 samples in `make cal-sweep`. ffrc adds the spread of Mf's current against its sink, 0.90 mV at the input at tt (`signoff sim signoff/ffrc.toml ffrc --samples 30 --schematic`), which the trim removes with the rest. The offset sizing (fitted mismatch coefficients, A, B, R, F, a and the areas) is in [doc/offset_sizing.md](doc/offset_sizing.md), the calibration sweep in [doc/cal_sweep.md](doc/cal_sweep.md), the design review with its recorded runs in [doc/design_review.rst](doc/design_review.rst), the crossings in [doc/crossings.md](doc/crossings.md), and the design failures met so far in `doc/notes/`.
 
 ffrc feeds Mf, a pfet_01v8_hvt from VIN into O1, from the gate of its own diode, and holds that gate with a MIM capacitor Cx above a corner near 280 kHz. Below the corner the injection is s K Cx (K = 8, Mf to diode), set against the Miller branch's s Cc, and above it gm_f Cx/(Cx + C_gv), set against 1/Rz. The first match is a ratio of capacitors and gives the rejection at 10 kHz. The second needs more current than the ground-current limit allows, so PSRR at 1 MHz stays near 10 dB. While CAL is high, Cx hangs on a copy of the diode and Mf's gate follows VIN, so a ramping or rippling supply during calibration stays common to O1 and D1.
 

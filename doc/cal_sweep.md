@@ -4,7 +4,7 @@
 The power-up search was run over 1000 offsets on the model and over 100 mismatch samples on the transistors, both at typical (tt, 1.8 V, 27 C) with 1 mA as a resistive load. This sweep is not part of CI.
 
 - Model: `model/pretrimo_model.sv` with the real `rtl/cal_logic.sv` in Icarus (`bench/cal_sweep_tb.sv`), parameters `model/tt.params`. Offsets are drawn by `$dist_normal` with seed 1 and a sigma of 940 uV, the predicted untrimmed sigma, and added to the systematic offset at code 32. After CAL falls, the loop settles for 20 us and the VOUT error is read.
-- Transistors: `signoff sim signoff/pretrimo.toml regulator --corner tt --samples 100 --at iload=1e-3` (signoff's fixed mismatch seeds, sample 1 to 100, one ngspice thread a run, eight at a time), with error_amp, trim_dac, miller, pass_device and ffrc extracted and FFEN high. The VOUT error is the mean VOUT from 70 to 80 us against 1.2 V. The untrimmed offsets come from the offset bench over the same number of samples (`signoff sim signoff/pretrimo.toml offset --corner tt --samples 100`), at code 32 in unity gain. Its samples are drawn on a smaller netlist, so they are not the same dies as the regulator's and only the distributions are compared.
+- Transistors: `signoff sim signoff/pretrimo.toml regulator --corner tt --samples 100 --at iload=1e-3` (signoff's fixed mismatch seeds, sample 1 to 100, one ngspice thread a run, eight at a time), with every leaf block extracted and FFEN high. The VOUT error is the mean VOUT from 70 to 80 us against 1.2 V. The untrimmed offsets come from the offset bench over the same number of samples (`signoff sim signoff/pretrimo.toml offset --corner tt --samples 100`), at code 32 in unity gain. Its samples are drawn on a smaller netlist, so they are not the same dies as the regulator's and only the distributions are compared.
 
 A draw fails when the code ends at 0 or 63, when CAL does not fall 13 cycles after reset (12.0 to 13.0 us on the transistors), or when the VOUT error exceeds 1.0 %.
 
@@ -13,10 +13,10 @@ A draw fails when the code ends at 0 or 63, when CAL does not fall 13 cycles aft
 | | Model | Transistors |
 |---|---|---|
 | Draws | 1000 | 100 of 100 |
-| Untrimmed offset, mean and sigma | 0.291 mV, 0.930 mV | -1.839 mV, 0.938 mV (100 offset samples) |
-| Final codes | 26 to 37 | 26 to 42 |
-| VOUT error, mean and sigma | 0.1787 %, 0.0150 % | 0.1713 %, 0.0388 % |
-| Largest VOUT error | 0.2045 % | 0.2422 % |
+| Untrimmed offset, mean and sigma | 0.285 mV, 0.930 mV | -1.967 mV, 1.037 mV (100 offset samples) |
+| Final codes | 25 to 37 | 27 to 37 |
+| VOUT error, mean and sigma | 0.1761 %, 0.0149 % | 0.1757 %, 0.0377 % |
+| Largest VOUT error | 0.2019 % | 0.2753 % |
 | Failed draws | 0 | 0 |
 | Runs without figures | 0 | 0 |
 

@@ -114,7 +114,7 @@ ffrc is the only difference between the modes. The figures are from the sign-off
 | ss | 23.08 mV | 23.58 mV | 2.1 % |
 | ff | 23.18 mV | 24.26 mV | 4.5 % |
 
-The parameters and the undershoots come from the model bench in the sign-off run, on the extracted blocks. The model holds no supply, so ffrc appears in it only through r1 and c_o1. The model leaves out the on-resistance of the O1 to G switch, the voltage dependence of the capacitances, and every pole of the first stage other than its output node. Over the calibration sweep at tt, last run on the previous design with five blocks extracted, its mean VOUT error is 0.179 %, against 0.171 % for the transistors' 100 samples.
+The parameters and the undershoots come from the model bench in the sign-off run, on the extracted blocks. The model holds no supply, so ffrc appears in it only through r1 and c_o1. The model leaves out the on-resistance of the O1 to G switch, the voltage dependence of the capacitances, and every pole of the first stage other than its output node. Over the calibration sweep at tt its mean VOUT error is 0.176 %, the same as for the transistors' 100 samples.
 
 ![Load step](images/load_step.png)
 
@@ -131,11 +131,11 @@ The pair and the mirror are sized by the area-optimal split of the offset varian
 | a = sqrt(B/A) | 0.618, drawn W3L3/W1L1 = 0.625 |
 | Predicted untrimmed sigma | 0.94 mV |
 | Offset bench, 30 samples, schematic | 0.98 mV |
-| Offset bench, 30 samples, extracted (row offset_sigma) | 0.934 mV |
-| Offset bench, 100 samples, extracted (`make cal-sweep`) | 0.938 mV |
+| Offset bench, 30 samples, extracted (row offset_sigma) | 0.948 mV |
+| Offset bench, 100 samples, extracted (`make cal-sweep`) | 1.037 mV |
 | ffrc, Mf against its sink, 30 samples, schematic | 0.90 mV at tt, 1.07 mV at ss, 0.74 mV at ff |
 
-The calibration sweep (`doc/cal_sweep.md`, from `make cal-sweep`) ran the model with the real logic over 1,000 offsets and the transistor regulator over 100 mismatch samples, both at tt and 1 mA. The sweep was run again with ffrc in the core and FFEN high. The model's final codes spread from 26 to 37 and the transistors' from 26 to 42, and no draw ended at an end stop or above 1 % of VOUT error. The VOUT error was 0.179 % with a sigma of 0.015 % on the model and 0.171 % with a sigma of 0.039 % on the transistors, and at most 0.205 % and 0.242 %. The transistors spread wider because each sample also carries mismatch of the divider, the DAC units, the latch and ffrc, which the model leaves out.
+The calibration sweep (`doc/cal_sweep.md`, from `make cal-sweep`) ran the model with the real logic over 1,000 offsets and the transistor regulator over 100 mismatch samples, both at tt and 1 mA, with every leaf block extracted and FFEN high. The model's final codes spread from 25 to 37 and the transistors' from 27 to 37, and no draw ended at an end stop or above 1 % of VOUT error. The VOUT error was 0.176 % with a sigma of 0.015 % on the model and 0.176 % with a sigma of 0.038 % on the transistors, and at most 0.202 % and 0.275 %. The transistors spread wider because each sample also carries mismatch of the divider, the DAC units, the latch and ffrc, which the model leaves out.
 
 ![Calibration sweep](images/cal_sweep.png)
 
@@ -148,7 +148,7 @@ The logic holds CAL high from reset. CAL opens the switch between the first stag
 | Reset to the fall of CAL | 13 cycles, 12.62 us | regulator, tt, 1 mA, extracted (calibration_us) |
 | VIN at 1.7 V to VOUT within 1 % | 21.18 us at tt, 26.33 us at ss | regulator, 1 mA, extracted (startup_us) |
 | Peak VOUT while VIN ramps in reset | 0.175 V | regulator, ss, 50 uA, extracted (power_up_glitch) |
-| VOUT without a clock | 1.1 uV, CAL high, 35.5 uA from VIN (26.4 uA with FFEN low) | regulator, tt, 1 mA, clock held low, extracted |
+| VOUT without a clock | 1.1 uV, CAL high, 35.0 uA from VIN (26.0 uA with FFEN low) | regulator, tt, 1 mA, clock held low, extracted |
 
 - The output glitch comes from the bench's 1.0 V reference, which is present while VIN is still low and back-drives FB through the input switches. The G pull-up holds it below 0.3 V at every corner.
 - ffrc keeps Mf's gate on its diode while CAL is high, with its filter capacitor held on a copy of the diode, so a supply still ramping at 1.95 V, or ripple on VIN, stays common to O1 and D1. With 20 mV at 1 MHz on VIN during calibration the search ends on the same code (row calibration_ripple).
