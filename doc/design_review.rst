@@ -358,7 +358,7 @@ bias, latch, cal_switches, divider and output_cap were drawn last, each by its o
      - Each half of the bias resistor is drawn as two strips so that the halves interleave, and the kit's model puts a head resistance on every strip. The extracted resistor is about 1.5% above the schematic's and the bias current 1.5% below it.
      - lesser, every row holds
      - Kept, with the schematic at l=73 a half. The block row holds the reference unit at 1.2 to 2.9 uA after 1 us and 1 ms ramps.
-     - bias_start at tt, ss and ff: 1.975, 1.391 and 2.691 uA extracted against 2.005, 1.413 and 2.732 uA on the schematic; ground_current 35.44 uA (35.95 uA before)
+     - bias_start at tt, ss and ff, 1 us ramp, before ffrc's units were added to its NBIAS load: 1.975, 1.392 and 2.691 uA extracted against 2.005, 1.413 and 2.732 uA on the schematic; ground_current 35.44 uA (35.95 uA before)
    * - R45
      - output_cap as 225 units of 30 x 30 um gives 410 pF of MIM, and the extraction adds 17.8 pF of metal4 strap over the metal3 plates, so VOUT carries 427.8 pF at tt (477.8 pF at ss, 380.5 pF at ff) against 400 pF on the schematic. The output pole falls by about 7%.
      - lesser, phase margin 1.6 deg lower
@@ -373,3 +373,5 @@ bias, latch, cal_switches, divider and output_cap were drawn last, each by its o
 Two more findings changed no block. The planted circuit faults of the bias and the divider patched schematics that are no longer simulated once the blocks are drawn, so they now patch the layout scripts (the resistor's VSS tie shifted by one strip, caught by ground_current at 69.96 uA; the FB bridge one strip too long, caught by regulation_typ at 11.3 %). The first block bench of cal_switches took the O1-G gate's resistance over one span of G for every corner, which put levels that only another corner reaches into each and read 73.4 kohm at ss. The bench now takes the span over which the pass device carries 50 uA to 2 mA at the corner itself (doc/notes/cal-switches-gate-range.md).
 
 The crossings were run again on the fully extracted regulator (doc/crossings.md). Every row holds there except the ground-current rows stated at typical, as before. The worst start-up of 30 mismatch samples at ss is 28.2 us, over the 27 us budget line and within the 30 us row; the nominal ss run reads 26.33 us, so the BOOST phase of R1 is still not added.
+
+bias_start now also loads NBIAS with ffrc's diode feed and eight sinks behind its FFEN switch, which the bench had left out. After a 1 ms ramp the reference unit reads 1.9754, 1.3911 and 2.6909 uA at tt, ss and ff, as before the change, and after a 1 us ramp 1.9742, 1.3890 and 2.6909 uA against 1.9751, 1.3923 and 2.6909 uA (``signoff sim signoff/pretrimo.toml bias_start --corner tt,ss,ff``).

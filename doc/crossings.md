@@ -30,7 +30,7 @@ All figures are from one `make crossings` run of this tree, with every leaf bloc
 | ff_1v95_hot_high | 75.1, 115.0 | 15.1 | 198 | 36.4 / 28.2 | 2.01, 2.01 | 0.543 | 517 | 41.3 |
 | ss_1v95_hot | 70.1, 113.3 | 14.9 | 235 | 40.9 / 31.5 | 2.35, 2.35 | 0.567 | 511 | 41.4 |
 
-F, the pair headroom and A1 come from the amp_op bench, which runs error_amp alone on its schematic, so A1 there is without ffrc. With 20 mV at 1 MHz on VIN during calibration the VOUT error at 1 mA is the same as without at every crossing, and the search settles on code 32 at every crossing (31 with FFEN low). The lowest PSRR at 10 kHz is 44.0 dB at ff_1v95_hot_high with FFEN high and 27.0 dB at ff_1v7_hot_high with FFEN low.
+The bias currents were read before bias_start gained ffrc's units as a load, which at the sign-off corners moved the 1 us value by at most 0.003 uA and the 1 ms value not at all. F, the pair headroom and A1 come from the amp_op bench, which runs error_amp alone on its schematic, so A1 there is without ffrc. With 20 mV at 1 MHz on VIN during calibration the VOUT error at 1 mA is the same as without at every crossing, and the search settles on code 32 at every crossing (31 with FFEN low). The lowest PSRR at 10 kHz is 44.0 dB at ff_1v95_hot_high with FFEN high and 27.0 dB at ff_1v7_hot_high with FFEN low.
 
 Against the previous record (five blocks extracted) the figures moved little. The phase margin at 50 uA is 1.6 to 1.7 deg lower at every crossing, from the larger extracted output capacitance, the ground current is 0.5 to 0.7 uA lower, from the drawn bias resistor, and the lowest PSRR at 10 kHz with FFEN high went from 46.1 to 44.0 dB at ff_1v95_hot_high.
 
