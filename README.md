@@ -60,7 +60,7 @@ All figures in the first table come from one `signoff run signoff/pretrimo.toml`
 
 Three figures moved by more than 10% of their margin between the two runs, all towards more margin:
 
-- trim_end_stops, from 21 to 26 codes of margin. The 30 samples now draw the mismatch of the drawn latch, bias and divider devices too, so every sample's draw is another one, and the codes spread over 26 to 37 instead of 26 to 42.
+- trim_end_stops, from 21 to 26 codes of margin. The 30 samples are other draws now that bias, latch, cal_switches and divider are extracted netlists and the latch's input pair is larger, and the codes spread over 26 to 37 instead of 26 to 42.
 - ground_current, from 35.95 to 35.44 uA (margin 4.05 to 4.56 uA). The drawn bias resistor has one more strip head in each half, which lowers the bias current by 1.5% (doc/notes/bias-resistor-segment-heads.md).
 - ground_current_ffen_low, from 27.67 to 27.28 uA (margin 3.33 to 3.72 uA), for the same reason.
 
