@@ -38,7 +38,7 @@ All figures in the first table come from one `signoff run signoff/pretrimo.toml`
 | phase_margin | at least 45 deg | 66.4 deg | 68.0 deg | loop, ff, 50 uA |
 | undershoot | at most 150 mV | 25.8 mV | 25.4 mV | load_step, tt |
 | ground_current | at most 40 uA | 35.44 uA | 35.95 uA | regulator, tt, 50 uA |
-| bias_startup | at least 1 uA | 1.39 uA | 1.41 uA | bias_start, ss, 1 ms ramp |
+| bias_startup | at least 1 uA | 1.39 uA | 1.41 uA | bias_start, ss, 1 us ramp (1 ms before) |
 | power_up_glitch (project row) | at most 0.3 V | 0.175 V | 0.177 V | regulator, ss, 50 uA |
 | calibration_time (project row) | at least 12.0 us | 12.07 us, 13 cycles | 12.07 us | regulator, ff, 1 mA |
 | calibration_time_mismatch (project row) | at least 12.0 us | 12.62 us | 12.62 us | regulator, tt, 1 mA, 30 mismatch samples |

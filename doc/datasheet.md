@@ -44,7 +44,7 @@ Every figure comes from `signoff run signoff/pretrimo.toml` on this tree unless 
 | phase_margin | at least 45 deg | 66.4 deg | loop, ff, 50 uA, extracted |
 | undershoot | at most 150 mV | 25.8 mV | load_step, tt, extracted |
 | ground_current | at most 40 uA | 35.44 uA | regulator, tt, 50 uA, extracted |
-| bias_startup | at least 1 uA | 1.39 uA | bias_start, ss, 1 ms ramp, extracted |
+| bias_startup | at least 1 uA | 1.39 uA | bias_start, ss, 1 us ramp, extracted |
 | model_agreement | at most 20 % | 4.50 % | model, tt, model against extracted |
 | logic_bench | 0 | 0 failures | cal_logic, RTL and model |
 | logic_reset | 0 | 0 unknown outputs | cal_logic, RTL in Icarus |
