@@ -63,13 +63,14 @@ corners: rtl
 
 # CROSSINGS
 # Each bench once at every crossing of crossings/pretrimo_crossings.toml, then the regulator's
-# 30 mismatch samples at ss and ff, and the psrr and loop benches' 30 samples at ss, ff and
-# ff_1v7_hot_high, the crossing with the lowest PSRR. A run that fails is reported and the rest
-# go on. The sampled psrr and loop runs keep their logs in build/crossings. Without --at the
-# loop's samples run only at the deck's own 50 uA, so both loads of the row phase_margin are named.
+# 30 mismatch samples at ss and ff, and the psrr and loop benches' 30 samples at ss, ff,
+# ff_1v7_hot_high and ff_1v95_hot_high, the crossings with the lowest PSRR with FFEN low and
+# high. A run that fails is reported and the rest go on. The sampled psrr and loop runs keep
+# their logs in build/crossings. Without --at the loop's samples run only at the deck's own
+# 50 uA, so both loads of the row phase_margin are named.
 CROSSINGS := ff_1v7_hot_low ff_1v7_hot_high ss_1v7_cold_low ff_1v95_hot_high ss_1v95_hot
 CROSSING_BENCHES := regulator load_step psrr loop bias_start
-SAMPLED_CORNERS := ss ff ff_1v7_hot_high
+SAMPLED_CORNERS := ss ff ff_1v7_hot_high ff_1v95_hot_high
 JOBS ?= $(shell nproc)
 
 crossings: rtl layout

@@ -375,3 +375,5 @@ Two more findings changed no block. The planted circuit faults of the bias and t
 The crossings were run again on the fully extracted regulator (doc/crossings.md). Every row holds there except the ground-current rows stated at typical, as before. The worst start-up of 30 mismatch samples at ss is 28.2 us, over the 27 us budget line and within the 30 us row; the nominal ss run reads 26.33 us, so the BOOST phase of R1 is still not added.
 
 bias_start now also loads NBIAS with ffrc's diode feed and eight sinks behind its FFEN switch, which the bench had left out. After a 1 ms ramp the reference unit reads 1.9754, 1.3911 and 2.6909 uA at tt, ss and ff, as before the change, and after a 1 us ramp 1.9742, 1.3890 and 2.6909 uA against 1.9751, 1.3923 and 2.6909 uA (``signoff sim signoff/pretrimo.toml bias_start --corner tt,ss,ff``).
+
+One finding of the crossings is open. At ff_1v95_hot_high, the crossing with the lowest PSRR with FFEN high, 30 samples of the psrr bench read 34.6 to 48.1 dB at 10 kHz against 44.0 dB on the nominal run, 1.6 dB over the 33 dB of psrr_10k_mismatch, which CI judges at tt only (``signoff sim crossings/pretrimo_crossings.toml psrr --corner ff_1v95_hot_high --samples 30``). No block was changed for it. ``make crossings`` now samples that crossing too.

@@ -158,7 +158,7 @@ make check
 | `make model-params` | the model bench at tt, copied to `model/tt.params` for the logic bench and the sweep |
 | `make typ` | the regulator (1 mA) and the load step at typical |
 | `make corners CORNER=ss VIN=1.7 TEMP=-40` | the regulator at one corner, with optional supply, temperature and `ILOAD` |
-| `make crossings` | every bench at the crossings of `crossings/pretrimo_crossings.toml`, then the regulator's 30 mismatch samples at ss and ff, and the psrr and loop benches' 30 samples at ss, ff and ff_1v7_hot_high (outside CI, about 40 minutes on 8 cores) |
+| `make crossings` | every bench at the crossings of `crossings/pretrimo_crossings.toml`, then the regulator's 30 mismatch samples at ss and ff, and the psrr and loop benches' 30 samples at ss, ff, ff_1v7_hot_high and ff_1v95_hot_high (outside CI, about 35 minutes on 8 cores) |
 | `make mismatch-fit` | the pair and resistor mismatch bench and the offset sizing |
 | `make check` | everything above that gates CI, then sign-off |
 

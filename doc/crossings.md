@@ -1,6 +1,6 @@
 # Crossings
 
-The three sign-off corners put the slow process at the lowest supply and coldest temperature and the fast process at the highest supply and hottest temperature, with the passives following the transistors. The crossings below pair the ends the other way round, as the ranges of the specification allow. They are corners of `crossings/pretrimo_crossings.toml`, which includes `signoff/pretrimo.toml`, and `make crossings` runs every bench at each of them with `signoff sim`, then the regulator's 30 mismatch samples at ss and ff, and the psrr and loop benches' 30 samples at ss, ff and ff_1v7_hot_high.
+The three sign-off corners put the slow process at the lowest supply and coldest temperature and the fast process at the highest supply and hottest temperature, with the passives following the transistors. The crossings below pair the ends the other way round, as the ranges of the specification allow. They are corners of `crossings/pretrimo_crossings.toml`, which includes `signoff/pretrimo.toml`, and `make crossings` runs every bench at each of them with `signoff sim`, then the regulator's 30 mismatch samples at ss and ff, and the psrr and loop benches' 30 samples at ss, ff, ff_1v7_hot_high and ff_1v95_hot_high.
 
 | Crossing | Process | VIN (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -43,13 +43,14 @@ The regulator's 30 mismatch samples at 1 mA (`signoff sim signoff/pretrimo.toml 
 | ss | 0.015 to 0.165 | 27 to 38 | 25 or more | 25.0 to 28.2 |
 | ff | 0.004 to 0.093 | 29 to 36 | 27 or more | 17.4 to 18.1 |
 
-The psrr and loop benches' 30 samples (`signoff sim crossings/pretrimo_crossings.toml psrr|loop --corner CORNER --samples 30`, the loop with `--at iload=5e-5,2e-3`), FFEN high. Every sample converged with VOUT within 1 % of 1.2 V at its operating point, the lowest being 1.1941 V.
+The psrr and loop benches' 30 samples (`signoff sim crossings/pretrimo_crossings.toml psrr|loop --corner CORNER --samples 30`, the loop with `--at iload=5e-5,2e-3`), FFEN high. The make run sampled ss, ff and ff_1v7_hot_high. ff_1v95_hot_high, the crossing with the lowest PSRR with FFEN high, was sampled by the same two commands after it and is now in the make target. Every sample converged with VOUT within 1 % of 1.2 V at its operating point, the lowest being 1.1941 V.
 
 | Corner | PSRR 10 kHz (dB) | PSRR 1 MHz (dB) | Phase margin at 50 uA / 2 mA (deg) | Gain margin at 2 mA (dB) |
 |---|---|---|---|---|
 | ss | 44.8 to 50.2 | 8.2 to 10.7 | 72.7 to 74.9 / 110.9 to 114.8 | 15.0 to 16.3 |
 | ff | 44.4 to 49.5 | 9.5 to 11.3 | 65.7 to 67.4 / 109.2 to 111.0 | 15.5 to 16.2 |
 | ff_1v7_hot_high | 44.1 to 49.6 | 9.5 to 11.5 | 74.1 to 75.5 / 112.8 to 115.4 | 15.0 to 15.8 |
+| ff_1v95_hot_high | 34.6 to 48.1 | 10.7 to 15.4 | 74.0 to 75.4 / 114.4 to 117.0 | 14.5 to 15.3 |
 
 The start-up at ss, 1 mA, reaches 28.2 us in one sample, 1.8 us short of the limit, against 27.2 us in the previous record (sigma 0.78 us over the 30 samples). The nominal ss run reads 26.33 us against 26.13 us before. The drawn bias gives 1.5% less tail current, which slows the slew of Cc after CAL falls, and the samples draw other values now that the latch, bias and divider devices are drawn. The worst sample is over the start-up budget of "Pretrimo architecture" (27 us, 3 us of margin at ss) though within the row's 30 us, while the nominal ss run keeps 3.67 us. The budget's remedy, a BOOST phase for the tail after CAL falls, is not built.
 
@@ -59,5 +60,6 @@ These cases are not covered by a binding row and are listed rather than mended:
 
 - Ground current at the hot crossings. The specification states it at typical only, where it is 35.44 uA with FFEN high and 27.28 uA with FFEN low. With FFEN high it is 47.0 uA at ff_1v7_hot_low and 40.9 uA at ss_1v95_hot, over the 40 uA that holds at typical, and with FFEN low 36.4 and 31.5 uA, over 31 uA. The PTAT bias and the low resistors raise the tail, the divider, the DAC and ffrc together.
 - The regulator's 30 samples at ff are also judged on ground current at 1 mA (48.2 uA with FFEN high, 37.4 uA with FFEN low on the nominal runs), because `--at iload=1e-3` moves the row to that load. That run is listed as failed for this reason only.
+- PSRR at 10 kHz under mismatch at ff_1v95_hot_high. The 30 samples spread from 34.6 to 48.1 dB, with 11 of them under 37 dB, against 44.0 dB on the nominal run and 44.1 dB or more over 30 samples at every other sampled corner. The worst keeps 1.6 dB over the 33 dB of psrr_10k_mismatch, which CI judges at tt only. The samples with the lowest rejection at 10 kHz have the highest at 1 MHz (13 to 15 dB), which points at ffrc's low-frequency match moving with mismatch at 1.95 V, 85 C, passives high. It is not yet explained, and a row with samples at this crossing is a candidate.
 - PSRR at 1 MHz, the stretch row, is 9.0 to 11.0 dB at every crossing.
 - The psrr bench's 30 samples ran with FFEN high only. FFEN low, whose rejection at 10 kHz is 27.0 dB at ff_1v7_hot_high without mismatch, was not sampled there.
