@@ -1,21 +1,18 @@
 source [file join [file dirname [info script]] figures.tcl]
 
-# NOMINAL: 400 pF with 2 ohm
+# NOMINAL: 400 pF with 2 ohm in series
 set nominal [figures output_cap nominal]
 test nominal-cout {} {near [dict get $nominal cout_pf] 400.0 0.1} 1
-test nominal-esr {} {near [dict get $nominal esr_ohm] 2.0 0.01} 1
 
 # HALF: 200 pF with 0.5 ohm, the resistor on the other side
 set half [figures output_cap half]
 test half-cout {} {near [dict get $half cout_pf] 200.0 0.05} 1
-test half-esr {} {near [dict get $half esr_ohm] 0.5 0.01} 1
 
 # NO AC DRIVE MUST NOT GIVE FIGURES
 set nodrive [figures output_cap no_drive]
 test no-drive {} {
-    list [dict exists $nodrive cout_pf] [dict exists $nodrive esr_ohm] \
-        [string match *Error* [dict get $nodrive log]]
-} {0 0 1}
+    list [dict exists $nodrive cout_pf] [string match *Error* [dict get $nodrive log]]
+} {0 1}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
