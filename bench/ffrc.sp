@@ -1,13 +1,15 @@
 Feedforward ripple cancellation: injection into O1 against the Miller branch
 .include ../design/ffrc.spice
+.include ../design/bias.spice
 
 * SUPPLY
+* ffrc draws its current through its own sense source.
 Vin vin 0 dc {vdd} ac 1
+Vsupply vin vin_ffrc 0
 
 * BIAS
-* A kit diode of the bias block's output size carries the 2 uA that sets NBIAS.
-Ibias vin nbias 2u
-XMbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The bias block itself, so that I_f follows its U_T/R at each corner as in the regulator.
+Xbias vin 0 nbias bias
 
 * CONTROLS IN RUN STATE
 Vffen ffensrc 0 {vdd}
@@ -25,7 +27,7 @@ Vo1 o1 0 {vdd - 0.85}
 Vmiller mg 0 dc 0 ac 1
 Xmiller mg 0 0 miller
 
-Xdut vin 0 nbias ffen cal o1 ffrc
+Xdut vin_ffrc 0 nbias ffen cal o1 ffrc
 
 .include ffrc_measures.inc
 .end

@@ -1,6 +1,6 @@
 .control
 op
-let ffrc_current_ua = -i(vin) * 1e6 - 2
+let ffrc_current_ua = i(vsupply) * 1e6
 let ffrc_o1_ua = i(vo1) * 1e6
 print ffrc_current_ua ffrc_o1_ua
 
@@ -34,6 +34,14 @@ end
 let ffrc_lf_match = y_10k / (2 * pi * 10e3 * cc_abs)
 let ffrc_hf_match = y_4m * rz_abs
 print ffrc_lf_match ffrc_hf_match
+
+* GATE DIVISION
+* Well above the corner Cx and Mf's gate capacitance C_gv divide the ripple at DG, and Mf
+* sees the share Cx/(Cx + C_gv) of it.
+let dg_in_phase = real(v(xdut.dg))
+meas ac dg_4m find dg_in_phase at=4meg
+let ffrc_cx_share = 1 - dg_4m
+print ffrc_cx_share
 
 * CORNER
 meas ac corner_hz when phase_deg=45 fall=1

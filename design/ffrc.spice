@@ -15,22 +15,26 @@ XMnpp NG CAL NP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMnpd NP calb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the precharge feed off in run state
 
 * BIAS DIODE
-* Mf and Md run at one current density, so gm_d = gm_f/8. The diode's 1/gm_d is the
+* Mf and Md run at one current density, so gm_d = gm_f/9. The diode's 1/gm_d is the
 * filter's resistor: (Cx + C_gv)/gm_d is matched to Rz Cc, a ratio of capacitors.
-XMd DG DG VIN VIN sky130_fd_pr__pfet_01v8_hvt w=120 l=0.5 nf=12 ad=17.4 as=17.4 pd=126 ps=126 $ an eighth of Mf
-XMdf DG NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ 1 uA; 13.6 um2 keeps the sink-feed mismatch near 1 mV at the input
+XMd DG DG VIN VIN sky130_fd_pr__pfet_01v8_hvt w=80 l=0.5 nf=8 ad=11.6 as=11.6 pd=84 ps=84 $ a ninth of Mf's current
+XMdf DG NG VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=16 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ 1 uA; 58 um2, four times the unit's area at half the gm1
 
 * INJECTION
-* hvt for gm/I near 22 at 8 uA, with a lower Early effect than the standard pfet at L=0.5.
-XMf O1 DG VIN VIN sky130_fd_pr__pfet_01v8_hvt w=960 l=0.5 nf=96 ad=139.2 as=139.2 pd=990 ps=990 $ gm_f near 0.17 mS at 8 uA
-XMs0 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ eight feed units return I_f
-XMs1 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ unit
-XMs2 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ unit
-XMs3 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ unit
-XMs4 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ unit
-XMs5 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ unit
-XMs6 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ unit
-XMs7 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ unit
+* hvt for gm/I near 22 at 9 uA. The width sets the 1 MHz match through C_gv: gm_f Rz
+* Cx/(Cx + C_gv) near 1.1 at 9 kohm. Below the cascode Mf has less Vsd than the diode and
+* carries less per finger, so it has 75 fingers against Md's 8.
+XMf FD DG VIN VIN sky130_fd_pr__pfet_01v8_hvt w=750 l=0.5 nf=75 ad=108.8 as=108.8 pd=772 ps=772 $ gm_f near 0.2 mS at 9 uA
+XMc O1 DG FD VIN sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=58 pd=418 ps=418 $ lvt and wide, so DG biases it with Vsd left for Mf; width set for the 1 MHz phase
+XMs0 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=16 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ nine feed units return I_f
+XMs1 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=16 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ unit
+XMs2 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=16 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ unit
+XMs3 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=16 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ unit
+XMs4 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=16 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ unit
+XMs5 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=16 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ unit
+XMs6 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=16 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ unit
+XMs7 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=16 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ unit
+XMs8 O1 NG VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=16 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ unit
 
 * FILTER CAPACITOR
 * Switched to DG in run state only. During calibration it hangs on its own precharge diode,
@@ -39,15 +43,12 @@ XMxn DG calb X VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 XMxp DG CAL X VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the range at ss where DG is low
 XCX0 X VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX1 X VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX2 X VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX3 X VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCX4 X VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * PRECHARGE
 * A copy of Md holds Cx at DG's voltage while CAL is high, so closing the switch moves DG by
 * only the diodes' mismatch.
-XMp DP DP VIN VIN sky130_fd_pr__pfet_01v8_hvt w=120 l=0.5 nf=12 ad=17.4 as=17.4 pd=126 ps=126 $ copy of Md
-XMpf DP NP VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=8 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ copy of the feed, on during calibration only
+XMp DP DP VIN VIN sky130_fd_pr__pfet_01v8_hvt w=80 l=0.5 nf=8 ad=11.6 as=11.6 pd=84 ps=84 $ copy of Md
+XMpf DP NP VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=16 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ copy of the feed, on during calibration only
 XMqn DP CAL X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, settles Cx within a cycle
 XMqp DP calb X VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
 

@@ -1,11 +1,15 @@
 .subckt miller G VOUT VSS
 
 * NULLING RESISTOR
-XRZ G Z VSS sky130_fd_pr__res_high_po w=2.85 l=41 $ 5.0 kohm, 4.5x 1/gm of the pass device at 50 uA; 13.5 dB of gain margin at 2 mA
+* 8.7 kohm, short of the 10 kohm that would scale with gm1, because the pass gate's own
+* capacitance against Rz makes a pole that costs gain margin at 2 mA. Two strips in series.
+XRZA G ZM VSS sky130_fd_pr__res_high_po w=2.85 l=37 $ half of Rz, which is 8x 1/gm of the pass device at 50 uA
+XRZB ZM Z VSS sky130_fd_pr__res_high_po w=2.85 l=37 $ other half
 
 * COMPENSATION CAPACITOR
-* 36 units of 30 x 30 um, the largest plate that the layout generator draws, for 65 pF and f_u near 315 kHz.
-* The top plate comes first and faces Z, so the bottom plate's capacitance to the substrate lands on VOUT.
+* 17 units of 30 x 30 um against 36 in the 20 uA design, so f_u = beta gm1/(2 pi Cc) and the
+* start-up slew I_tail/Cc stay. The top plate comes first and faces Z, so the bottom plate's
+* capacitance to the substrate lands on VOUT.
 XCC00 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC01 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC02 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -23,24 +27,5 @@ XCC21 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC22 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC23 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC24 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC25 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC30 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC31 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC32 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC33 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC34 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC35 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC40 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC41 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC42 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC43 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC44 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC45 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC50 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC51 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC52 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC53 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC54 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC55 Z VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends miller

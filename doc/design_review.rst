@@ -377,3 +377,97 @@ The crossings were run again on the fully extracted regulator (doc/crossings.md)
 bias_start now also loads NBIAS with ffrc's diode feed and eight sinks behind its FFEN switch, which the bench had left out. After a 1 ms ramp the reference unit reads 1.9754, 1.3911 and 2.6909 uA at tt, ss and ff, as before the change, and after a 1 us ramp 1.9742, 1.3890 and 2.6909 uA against 1.9751, 1.3923 and 2.6909 uA (``signoff sim signoff/pretrimo.toml bias_start --corner tt,ss,ff``).
 
 One finding of the crossings is open. At ff_1v95_hot_high, the crossing with the lowest PSRR with FFEN high, 30 samples of the psrr bench read 34.6 to 48.1 dB at 10 kHz against 44.0 dB on the nominal run, 1.6 dB over the 33 dB of psrr_10k_mismatch, which CI judges at tt only (``signoff sim crossings/pretrimo_crossings.toml psrr --corner ff_1v95_hot_high --samples 30``). No block was changed for it. ``make crossings`` now samples that crossing too.
+
+Scaled first stage
+------------------
+
+ffrc as first built could not reach 20 dB at 1 MHz inside the ground-current limit, because its high-frequency match gm_f Rz Cx/(Cx + C_gv) needs an I_f that the 20 uA tail leaves no room for. We therefore scaled the tail current, Cc and 1/Rz down together by one factor s, which keeps f_u = beta gm1/(2 pi Cc), the start-up slew I_tail/Cc and the loop gain above the Miller zero, beta gm1 Rz. What the tail saves pays for a larger I_f, and the smaller Miller branch needs less of it. The analysis below was made on the schematic of every block before any block was drawn again.
+
+Design points
+~~~~~~~~~~~~~
+
+Three points were simulated: the built design (s = 1), an alternative at s = 0.7, and the chosen point at s = 0.5. The two scaled points were run on the schematic of every block with ``signoff sim ... --schematic``, the alternative on a scratch copy of the tree. At both, the pair and mirror keep their gate areas with W/L scaled by s, and Rs rises by 1/s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - s = 1 (built)
+     - s = 0.7
+     - s = 0.5 (chosen)
+   * - Tail current at tt
+     - 20 uA (ten units)
+     - 14 uA (seven units)
+     - 10 uA (five units)
+   * - Cc, 30 x 30 um units
+     - 36 (65.5 pF)
+     - 24 (43.7 pF)
+     - 17 (30.9 pF)
+   * - Rz at tt
+     - 4.81 kohm
+     - 6.75 kohm
+     - 8.71 kohm
+   * - Cx, units
+     - 5
+     - 3
+     - 2
+   * - K (Mf to Md)
+     - 8
+     - 8
+     - 9
+   * - Mf
+     - hvt W=960 L=0.5
+     - hvt W=660 L=0.5, cascoded
+     - hvt W=750 L=0.5, cascoded by lvt W=400 L=0.5
+   * - I_f with its diode feed at tt, ss, ff (uA)
+     - 8.23, 6.00, 10.99
+     - 9.69, 7.31, 12.55
+     - 10.85, 8.19, 14.06
+   * - Match at 1 MHz, predicted at tt, ss, ff
+     - (built)
+     - 0.92, 0.85, 0.96
+     - 1.08, 1.01, 1.13
+   * - Match at 1 MHz, simulated at tt, ss, ff
+     - 0.571, 0.531, 0.595
+     - 0.874, 0.831, 0.868
+     - 1.114, 1.070, 1.080
+   * - psrr_1m_db at tt, ss, ff
+     - 10.51, 9.89, 10.87
+     - 18.64, 17.65, 18.48
+     - 29.07, 29.52, 33.35
+   * - Gain margin at 2 mA at tt, ss, ff (dB)
+     - 14.97, 15.35, 15.68
+     - 13.59, 14.12, 14.32
+     - 12.87, 13.71, 13.58
+   * - f_u at 50 uA at tt, ss, ff (kHz)
+     - 247.4, 214.4, 296.4
+     - 257.8, 223.2, 299.6
+     - 264.6, 227.2, 303.3
+   * - A1 with ffrc on at tt, ss, ff (dB)
+     - 37.10, 37.53, 36.02
+     - 39.82, 39.66, 37.68
+     - 39.50, 39.07, 37.10
+   * - Ground current at 50 uA at tt, ss, ff (uA)
+     - 35.95, 25.97, 48.93
+     - 31.51, 23.20, 42.40
+     - 28.64, 21.23, 38.44
+   * - Line-step current margin I_f - Cc x 0.25 V/us at tt, ss, ff (uA)
+     - -9.05, -13.02, -4.70
+     - -2.30, -5.75, +1.50
+     - +2.04, -1.31, +5.81
+   * - Falling line step at tt, ss, ff (mV)
+     - 57.5, 77.6, 40.0
+     - 33.8, 52.2, 20.4
+     - 14.3, 29.0, 7.1
+
+The match is gm_f Rz Cx/(Cx + C_gv) from the ffrc block bench, with the diode fed from the bias block. The predicted match scales the built one at the same corner by the ratios of I_f, Rz and Cx/(Cx + C_gv), with C_gv taken in proportion to Mf's width from the built block's 2.1 pF. psrr_1m_db, the gain margin and f_u come from the psrr and loop benches, A1 from the model bench (gm1 r1 with ffrc in run state), the ground current from the regulator bench at 50 uA and the falling step from the line_step bench. I_f in the margin row is Mf's share, K/(K + 1) of the printed current. Cc is the miller bench's at each corner.
+
+At s = 0.7 with the same sink units, the match stays near 0.85 and psrr_1m near 18 dB. Raising I_f by the 25% that the match lacks would take the ground current at ff from 42.4 uA further over 40 uA, and the falling step at ss is 52.2 mV already. Only s near 0.5 meets the ground current, the line step and the 1 MHz rejection together, as the plan's section "Scaled first stage" expected.
+
+Terms that do not scale
+~~~~~~~~~~~~~~~~~~~~~~~
+
+- The pass gate's capacitance C_G against the larger Rz makes a pole near 1/(2 pi Rz C_G) (R33). At s = 0.5 with Rz = 10 kohm the gain margin at 2 mA was 11.92 dB at tt. Rz is therefore 8.7 kohm rather than 10 kohm, and Cc is 17 units rather than 18, with the pair's W/L at 4 rather than 3.5. This keeps f_u between the built value and 10% above it (R41) and gives 12.87 dB at tt.
+- Mf's C_gv does not fall with Cx (R34). Mf is narrower (750 um against 960 um) and its width sets the match: Cx/(Cx + C_gv) is 0.64 at tt against 0.81 built. The cascode's gate also loads DG, and its width (400 um) was chosen between the 1 MHz phase and the f_u at ff, 50 uA (a 600 um cascode gave 30.4 dB at 1 MHz at tt but took f_u at ff below the built value).
+- The pass device's drain path, largest at ff (R35), is met by over-cancellation. The match sits near 1.08 to 1.11 rather than 1.0, and psrr_1m is highest at ff (33.35 dB). The pass device's length was left as it is.
+- gm_f Rz tracks as U_T/R only in weak inversion. The ffrc block bench now takes its diode's bias from the bias block (R32), and the simulated match spans 1.07 to 1.11 over the corners, against 0.91 to 1.24 allowed.

@@ -56,29 +56,38 @@ proc device {name model x y args} {
     select clear
 }
 
+# The same, turned a quarter clockwise so that the gate length runs up the page
+proc standing_device {name model x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$model $name {*}$args
+    select cell $name
+    rotate 90
+    move to [format %.3fum $x] [format %.3fum $y]
+    select clear
+}
+
 # FLOOR PLAN
 # From the bottom: Cx, its X bus, the nfet row, a channel of metal3 tracks, the pfet row.
 # Every device terminal reaches its net on a metal2 drop to its track, or to its row's ring
-# for VIN and VSS. The pfet drops that enter the channel sit in gaps of the nfet row.
+# for VIN and VSS. The nets that only the nfet row reaches take the lowest tracks above X, so
+# that the unit gate drops stay under every pfet drop.
 set pfet_x 2.0
-set nfet_y 35.5
-set pfet_y 53.5
-set channel_y 42.1
-set tracks {X DG DP O1 NG NP CAL calb FFEN ffenb NBIAS}
+set nfet_y 35.7
+set pfet_y 65.9
+set channel_y 54.5
+set tracks {X NBIAS NG NP DG DP O1 CAL calb FFEN ffenb}
 set ports {O1 CAL FFEN NBIAS}
-set pfet_ring [list [expr {$pfet_x - 0.6}] [expr {$pfet_y - 0.6}] 116.2 [expr {$pfet_y + 11.6}]]
+set pfet_ring [list [expr {$pfet_x - 0.6}] [expr {$pfet_y - 0.6}] 124.9 [expr {$pfet_y + 11.6}]]
 set track_ends [dict create]
 
 # nfet row
-# The row start keeps every unit drain and gate drop at least 0.76 um from the pfet drops that
-# come down to a lower track (DP at 44.0, the pfet switches from 103.2), where 0.57 um is needed.
-# Check it again whenever the pitch changes, because a drop on a via2 pad shorts the two nets.
-set unit_w 1.7
-set unit_l 8
-set unit_pitch [expr {$unit_l + 1.0}]
-set units_x 9.79
-set switches_x [expr {$units_x + 12 * $unit_pitch + 1.2}]
-set nfet_ring [list [expr {$units_x - 0.8}] [expr {$nfet_y - 0.6}] [expr {$switches_x + 20.26}] [expr {$nfet_y + 5.2}]]
+# The units stand on end at a 5 um pitch, so the row of thirteen is as wide as Cx.
+set unit_w 3.6
+set unit_l 16
+set unit_pitch 5.0
+set units_x 2.2
+set switches_x [expr {$units_x + 13 * $unit_pitch + 1.2}]
+set nfet_ring [list [expr {$units_x - 0.8}] [expr {$nfet_y - 0.8}] [expr {$switches_x + 20.26}] [expr {$nfet_y + $unit_l + 1.38}]]
 
 proc track_y {net} {
     global tracks channel_y
@@ -139,29 +148,29 @@ proc switch_device {name type width x y drain gate source} {
 }
 
 # FILTER CAPACITOR
-# Five 30 x 30 um units in a row. With one row the generator draws no stubs outside the
+# Two 30 x 30 um units side by side. With one row the generator draws no stubs outside the
 # array, so the top plates get their own metal4 stubs up to the X bus, 1 um clear of the
 # bottom-plate strips at the column edges.
-device XCX sky130_fd_pr__cap_mim_m3_1 0 0 w 30 l 30 nx 5 ny 1
+device XCX sky130_fd_pr__cap_mim_m3_1 0 0 w 30 l 30 nx 2 ny 1
 set cap_top 30.4
-set cap_right 164.1
+set cap_right 64.92
 set bus_bottom [expr {$cap_top + 1.0}]
 set bus_top [expr {$bus_bottom + 2.0}]
-rect metal4 14.2 $bus_bottom 148.44 $bus_top
-for {set column 0} {$column < 5} {incr column} {
+set riser_x [expr {[lindex $nfet_ring 2] + 2.0}]
+rect metal4 14.2 $bus_bottom [expr {$riser_x + 0.5}] $bus_top
+for {set column 0} {$column < 2} {incr column} {
     set x [expr {$column * 33.06 + 15.2}]
     rect metal4 [expr {$x - 1.0}] [expr {$cap_top - 1.0}] [expr {$x + 1.0}] $bus_bottom
 }
 
-# X up to its track on metal4
-set riser_x 95.0
+# X up to its track on metal4, right of the nfet ring
 vwire metal4 $riser_x $bus_top [track_y X] 1.0
 via3 $riser_x [track_y X]
 dict set track_ends X [list $riser_x $riser_x]
 
 # VSS: a metal3 sheet joins the bottom plates and rises to the nfet ring
 set tie_x [lindex $nfet_ring 0]
-set tie_y [expr {$nfet_y - 1.3}]
+set tie_y [expr {[lindex $nfet_ring 1] - 0.7}]
 rect metal3 0 0 $cap_right $cap_top
 vwire metal3 $tie_x [expr {$cap_top - 1.0}] $tie_y 0.6
 via2 $tie_x $tie_y
@@ -169,31 +178,35 @@ vwire metal2 $tie_x $tie_y [lindex $nfet_ring 1] 0.26
 via1 $tie_x [lindex $nfet_ring 1]
 
 # NFET UNITS
-# Dummy, Mpf, Ms0 to Ms3, Mdf, Ms4 to Ms7, dummy, so that the eight feed units are centred
-# on the diode's copy. The generator draws the diffusion from 0.44 um above the corner and
-# the source and drain columns 0.145 um inside its ends, so the offsets follow W and L.
+# Dummy, Mpf, Ms0 to Ms3, Mdf, Ms4 to Ms8, dummy. Mdf is at the row centre, and the nine
+# sinks' centroid lies 0.56 of a pitch to its right. Standing, a unit has its source strip
+# along the bottom edge, its drain strip along the top and a gate pad up either side 0.05 um
+# inside its box, with the diffusion from 0.44 um, so the offsets follow W and L. Only the O1
+# drains rise past the DP track, and the DP drop from above clears them by 4.3 um, where
+# 0.57 um is needed.
 set units {
-    XDN0 VSS VSS XMpf DP NP XMs0 O1 NG XMs1 O1 NG XMs2 O1 NG XMs3 O1 NG
-    XMdf DG NG XMs4 O1 NG XMs5 O1 NG XMs6 O1 NG XMs7 O1 NG XDN1 VSS VSS
+    XDN0 VSS VSS XMpf DP NP XMs0 O1 NG XMs1 O1 NG XMs2 O1 NG XMs3 O1 NG XMdf DG NG
+    XMs4 O1 NG XMs5 O1 NG XMs6 O1 NG XMs7 O1 NG XMs8 O1 NG XDN1 VSS VSS
 }
+set ring_bottom [lindex $nfet_ring 1]
+set ring_top [lindex $nfet_ring 3]
 set x $units_x
 foreach {name drain gate} $units {
-    device $name sky130_fd_pr__nfet_01v8 $x $nfet_y w $unit_w l $unit_l nf 1 guard 0
-    set source_x [expr {$x + 0.145}]
-    set drain_x [expr {$x + $unit_l + 0.435}]
-    set middle [expr {$nfet_y + 0.44 + $unit_w / 2.0}]
-    via1 $source_x $middle
-    via1 $drain_x $middle
-    drop VSS $source_x $middle
-    drop $drain $drain_x $middle
+    standing_device $name sky130_fd_pr__nfet_01v8 $x $nfet_y w $unit_w l $unit_l nf 1 guard 0
+    set right [expr {$x + $unit_w + 0.83}]
+    set top [expr {$nfet_y + $unit_l}]
     if {$gate eq "VSS"} {
-        # gate tie as wide as the ring vias beside it, which it would otherwise pass at 0.035 um
-        rect metal1 [expr {$source_x - 0.13}] [lindex $nfet_ring 1] [expr {$drain_x + 0.13}] [expr {$nfet_y + 0.28}]
+        # dummy tied to both sides of the ring
+        rect metal1 [expr {$x + 0.05}] $ring_bottom $right [expr {$nfet_y + 0.35}]
+        rect metal1 [expr {$x + 0.05}] [expr {$top + 0.2}] $right $ring_top
     } else {
-        set gate_x [expr {$x + 0.29 + $unit_l / 2.0}]
-        set gate_y [expr {$nfet_y + $unit_w + 0.815}]
-        via1 $gate_x $gate_y
-        drop $gate $gate_x $gate_y
+        rect metal1 [expr {$x + 0.44}] $ring_bottom [expr {$x + $unit_w + 0.44}] [expr {$nfet_y + 0.26}]
+        set drain_x [expr {$x + 0.44 + $unit_w / 2.0}]
+        via1 $drain_x [expr {$top + 0.435}]
+        drop $drain $drain_x [expr {$top + 0.435}]
+        set gate_x [expr {$right - 0.115}]
+        via1 $gate_x [expr {$top - 0.2}]
+        drop $gate $gate_x [expr {$top - 0.2}]
     }
     set x [expr {$x + $unit_pitch}]
 }
@@ -216,21 +229,24 @@ foreach {name width drain gate source} {
 ring psd psc {*}$nfet_ring
 
 # MATCHED PFET ROW
-# One hvt device of 124 fingers (W=10, L=0.5): two dummies, MfA (48), MpL (6), Md (12),
-# MpR (6), MfB (48), two dummies. Md is at the centre and Mp straddles it. Even contact
-# columns are VIN and odd ones the drain of their pair of fingers.
-device XMF sky130_fd_pr__pfet_01v8_hvt $pfet_x $pfet_y w 10 l 0.5 nf 124 guard 0
+# One hvt device of 93 fingers (W=10, L=0.5): two dummies, MfA (38), MpL (4), Md (8), MpR (4),
+# MfB (37). Md is at the centre and Mp straddles it. Columns alternate between a group's
+# source and its drain, starting from the source at the group's first finger. Mf's odd count
+# leaves an FD column at the right end, where the lvt cascode Mc (40 fingers, FD at both
+# ends) follows two pitches on, so its fingers count on as 95 to 134.
+device XMF sky130_fd_pr__pfet_01v8_hvt $pfet_x $pfet_y w 10 l 0.5 nf 93 guard 0
+device XMc sky130_fd_pr__pfet_01v8_lvt [expr {$pfet_x + 0.79 * 95}] $pfet_y w 10 l 0.5 nf 40 guard 0
 proc column_x {k} {global pfet_x; expr {$pfet_x + 0.325 + 0.79 * $k}}
 proc finger_x {k} {global pfet_x; expr {$pfet_x + 0.72 + 0.79 * $k}}
 set groups {
-    VIN VIN 0 1 DG O1 2 49 DP DP 50 55 DG DG 56 67
-    DP DP 68 73 DG O1 74 121 VIN VIN 122 123
+    VIN VIN VIN 0 1 DG FD VIN 2 39 DP DP VIN 40 43 DG DG VIN 44 51
+    DP DP VIN 52 55 DG FD VIN 56 92 DG O1 FD 95 134
 }
-set track_in_row [dict create DP 1.3 DG 2.6 O1 3.9]
+set track_in_row [dict create DP 1.3 DG 2.6 O1 2.6 FD 3.9 VIN 8.0]
 set column_net [dict create]
 
 # gate bars over the contacts at both ends of every group, the dummies' bars tied to the ring
-foreach {gate drain first last} $groups {
+foreach {gate drain source first last} $groups {
     set x1 [expr {[finger_x $first] - 0.23}]
     set x2 [expr {[finger_x $last] + 0.23}]
     rect metal1 $x1 [expr {$pfet_y - 0.12}] $x2 [expr {$pfet_y + 0.295}]
@@ -244,52 +260,44 @@ foreach {gate drain first last} $groups {
             via1 [finger_x $k] [expr {$pfet_y + 10.92}]
         }
     }
-    for {set k [expr {$first + 1}]} {$k <= $last} {incr k 2} {
-        dict set column_net $k $drain
+    for {set k $first} {$k <= $last + 1} {incr k} {
+        dict set column_net $k [expr {($k - $first) % 2 ? $drain : $source}]
     }
 }
 
-# source and drain columns
-set vin_y [expr {$pfet_y + 8.0}]
-for {set k 0} {$k <= 124} {incr k} {
-    set net VIN
-    if {$k % 2} {set net [dict get $column_net $k]}
-    if {$net eq "VIN"} {
-        via1 [column_x $k] $vin_y
-    } else {
-        via1 [column_x $k] [expr {$pfet_y + [dict get $track_in_row $net]}]
-    }
+# source and drain columns, each on its strap
+dict for {k net} $column_net {
+    via1 [column_x $k] [expr {$pfet_y + [dict get $track_in_row $net]}]
 }
-rect metal2 [expr {[lindex $pfet_ring 0] - 0.13}] [expr {$pfet_y + 6.0}] [expr {[column_x 124] + 0.13}] [expr {$pfet_y + 10.0}]
-via1 [lindex $pfet_ring 0] $vin_y
-hwire metal2 [expr {[column_x 3] - 0.13}] [expr {[column_x 121] + 0.13}] [expr {$pfet_y + 3.9}] 0.6
-hwire metal2 [expr {[column_x 57] - 0.13}] [expr {[column_x 67] + 0.13}] [expr {$pfet_y + 2.6}] 0.5
-hwire metal2 [expr {[column_x 51] - 0.13}] [expr {[column_x 73] + 0.13}] [expr {$pfet_y + 1.3}] 0.5
+rect metal2 [expr {[lindex $pfet_ring 0] - 0.13}] [expr {$pfet_y + 6.0}] [expr {[column_x 92] + 0.13}] [expr {$pfet_y + 10.0}]
+via1 [lindex $pfet_ring 0] [expr {$pfet_y + 8.0}]
+hwire metal2 [expr {[column_x 3] - 0.13}] [expr {[column_x 135] + 0.13}] [expr {$pfet_y + 3.9}] 0.6
+hwire metal2 [expr {[column_x 45] - 0.13}] [expr {[column_x 51] + 0.13}] [expr {$pfet_y + 2.6}] 0.5
+hwire metal2 [expr {[column_x 41] - 0.13}] [expr {[column_x 55] + 0.13}] [expr {$pfet_y + 1.3}] 0.5
+hwire metal2 [expr {[column_x 96] - 0.13}] [expr {[column_x 134] + 0.13}] [expr {$pfet_y + 2.6}] 0.5
 
 # DG: the gate line over the top bars, down to the Md drains on metal3 at the row centre,
 # and out to the channel beyond the last column
-set dg_x [expr {$pfet_x + 99.51}]
+set dg_x [expr {$pfet_x + 108.2}]
 hwire metal2 [expr {[finger_x 2] - 0.13}] [expr {$dg_x + 0.13}] [expr {$pfet_y + 10.92}] 0.4
-set centre_x [column_x 62]
+set centre_x [column_x 48]
 vwire metal3 $centre_x [expr {$pfet_y + 2.6}] [expr {$pfet_y + 10.92}] 0.6
 via2 $centre_x [expr {$pfet_y + 2.6}]
 via2 $centre_x [expr {$pfet_y + 10.92}]
 drop DG $dg_x [expr {$pfet_y + 10.92}]
 
-# DP: both Mp halves' bottom bars up to the DP drains, and out to the channel in a gap of
-# the nfet row
-set dp_x [expr {$pfet_x + 42.0}]
-foreach x [list $dp_x [expr {$pfet_x + 56.61}]] {
-    via1 $x [expr {$pfet_y + 0.08}]
-    vwire metal2 $x [expr {$pfet_y + 0.08}] [expr {$pfet_y + 1.3}] 0.26
+# DP: both Mp halves' bottom bars up to the DP drains, and out to the channel
+foreach k {41 53} {
+    via1 [finger_x $k] [expr {$pfet_y + 0.08}]
+    vwire metal2 [finger_x $k] [expr {$pfet_y + 0.08}] [expr {$pfet_y + 1.3}] 0.26
 }
-drop DP $dp_x [expr {$pfet_y + 1.3}]
+drop DP [finger_x 41] [expr {$pfet_y + 1.3}]
 
-# O1 from the left end of its strap
-drop O1 [column_x 3] [expr {$pfet_y + 3.9}]
+# O1 from the right end of the cascode's drain strap
+drop O1 [column_x 134] [expr {$pfet_y + 2.6}]
 
 # PFET SWITCHES
-set x 103.5
+set x 112.2
 foreach {name width drain gate source} {
     XMxp 8 DG CAL X
     XMqp 2 DP calb X
@@ -330,6 +338,13 @@ foreach net $ports {
     set y [track_y $net]
     port_label $net metal3 0.3 [expr {$y - 0.2}] 1.3 [expr {$y + 0.2}]
 }
+
+# DG is labelled but made no port, so that the extracted netlist keeps the name the
+# testbench probes.
+set dg_low [lindex [dict get $track_ends DG] 0]
+set y [track_y DG]
+box [format %.3fum $dg_low] [format %.3fum [expr {$y - 0.2}]] [format %.3fum [expr {$dg_low + 1.0}]] [format %.3fum [expr {$y + 0.2}]]
+label DG c metal3
 
 select top cell
 puts "ffrc bbox [box values]"

@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] figures.tcl]
 set known [figures line_step known]
 test known-overshoot {} {near [dict get $known line_overshoot_mv] 168.03 0.05} 1
 test known-undershoot {} {near [dict get $known line_undershoot_mv] 158.03 0.05} 1
+test known-settled {the tracking term alone, 0.04 of 0.25 V} {near [dict get $known line_settled_mv] 10.0 0.05} 1
 
 # MISSING OUTPUT AND FALSE OPERATING POINT
 set nooutput [figures line_step no_output]

@@ -23,6 +23,7 @@ Cc Z VOUT 64.8p
 .ends miller
 
 Vin vin 0 dc {vdd} ac 1
+Vsupply vin vin_ffrc 0
 Ibias vin nbias 2u
 Rbias nbias 0 300k
 Vffen ffen 0 {vdd}
@@ -31,7 +32,7 @@ Vo1 o1 0 0.95
 Vmiller mg 0 dc 0 ac 1
 Xmiller mg 0 0 miller
 
-Xdut vin 0 nbias ffen cal o1 ffrc
+Xdut vin_ffrc 0 nbias ffen cal o1 ffrc
 
 .include ../../bench/ffrc_measures.inc
 .end
