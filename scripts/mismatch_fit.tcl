@@ -300,8 +300,8 @@ proc fit::run_bench {root seed} {
 
 # MAIN
 proc fit::main {argv} {
-    set options [dict create -results "" -vte1 64.5 -vte3 57.7 -ratio 1.125 -f 0.562 -sigma 1.5 \
-        -area1 112 -area3 70 -arear 26.5 -seed 1]
+    set options [dict create -results "" -vte1 62.0 -vte3 57.5 -ratio 1.249 -f 0.572 -sigma 1.5 \
+        -area1 112 -area3 70 -arear 53.0 -seed 1]
     if {[llength $argv] % 2} {
         error "options come in pairs: $argv"
     }
