@@ -327,7 +327,7 @@ The stretch row psrr_1m asks for 20 dB at every corner. It needs gm_f Rz Cx/(Cx 
      - 12.76, 10.67, 14.85
      - gain margin at 2 mA 11.3 dB at tt and 11.75 dB at ss, under 12 dB
 
-The plan's remedy for the ground current, scaling the tail and Cc down together so that Rz and the match can rise, was tried only on scratch copies of the schematic (tail 14 uA, Cc 25 units, Rz about 6.6 kohm, psrr deck run directly in ngspice). It gave 16.6, 13.1 and 20.4 dB, and it would need error_amp and miller redrawn. With an ideal injection of the exact filtered current at the nominal Rz and Cc, the ff corner reaches only 20.2 dB at its best match. The row stays a printed stretch row with its best figure, 9.64 dB at ss on the built design.
+The plan's remedy for the ground current, scaling the tail and Cc down together so that Rz and the match can rise, was tried only on scratch copies of the schematic (tail 14 uA, Cc 25 units, Rz about 6.6 kohm, psrr deck run directly in ngspice). It gave 16.6, 13.1 and 20.4 dB, and it would need error_amp and miller redrawn. With an ideal injection of the exact filtered current at the nominal Rz and Cc, the ff corner reaches only 20.2 dB at its best match. The row stays a printed stretch row with its best figure, 9.64 dB at ss on the built design. It was met once the first stage was scaled (section "Scaled first stage").
 
 Budget lines missed
 ~~~~~~~~~~~~~~~~~~~
@@ -471,3 +471,128 @@ Terms that do not scale
 - Mf's C_gv does not fall with Cx (R34). Mf is narrower (750 um against 960 um) and its width sets the match: Cx/(Cx + C_gv) is 0.64 at tt against 0.81 built. The cascode's gate also loads DG, and its width (400 um) was chosen between the 1 MHz phase and the f_u at ff, 50 uA (a 600 um cascode gave 30.4 dB at 1 MHz at tt but took f_u at ff below the built value).
 - The pass device's drain path, largest at ff (R35), is met by over-cancellation. The match sits near 1.08 to 1.11 rather than 1.0, and psrr_1m is highest at ff (33.35 dB). The pass device's length was left as it is.
 - gm_f Rz tracks as U_T/R only in weak inversion. The ffrc block bench now takes its diode's bias from the bias block (R32), and the simulated match spans 1.07 to 1.11 over the corners, against 0.91 to 1.24 allowed.
+
+Repairs of R32 to R41
+~~~~~~~~~~~~~~~~~~~~~
+
+R32 to R41 are the design review's findings on ffrc as first built and on the plan for this stage. R47 and R48 are the project's own findings from the runs of the new design. Unless a row names another run, its figures come from the sign-off run of this tree (``signoff run signoff/pretrimo.toml``, every leaf block extracted) or, at the crossings, from ``make crossings`` (doc/crossings.md). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R32
+     - psrr_1m was 9.64 dB at ss, 10.25 at tt and 10.60 at ff, with a match of 0.50 to 0.76 against 0.91 to 1.24. The ffrc block bench fed its diode from a fixed 2 uA, so it showed ss as the best corner while the regulator's PTAT bias made it the worst.
+     - missed the stretch row
+     - s = 0.5, I_f near 9.8 uA at tt and Mf's width set for the match. The block bench now biases ffrc from the bias block and prints the match and Cx/(Cx + C_gv), and a block row holds the match within 0.91 to 1.24.
+     - psrr_1m 27.43 to 30.21 dB over tt, ss and ff (least at ff), 21.31 to 24.69 dB at the crossings; psrr_1m_mismatch 22.37 dB at worst over 30 samples at tt. ``signoff run signoff/ffrc.toml``: ffrc_hf_match 1.107, 1.058 and 1.080 at tt, ss and ff
+   * - R33
+     - A larger Rz moves the pass gate's pole 1/(2 pi Rz C_G) down. At s = 0.5 with Rz at 10 kohm the gain margin at 2 mA was 11.92 dB at tt on the schematic.
+     - would fail gain_margin
+     - Rz 8.7 kohm and Cc 17 units, with the pair's W/L at 4 so that f_u stays above the built value (doc/notes/scaled-rz-gate-pole.md).
+     - gain_margin 13.26 dB at tt (14.08 at ss, 13.91 at ff), 12.90 dB at worst at the crossings (ss_1v95_hot)
+   * - R34
+     - Cx falls with Cc while Mf's C_gv does not, so Cx/(Cx + C_gv) and the match drop.
+     - would miss psrr_1m
+     - K = 9, Cx two units and Mf 750 um wide, sized together with C_gv counted. The cascode's gate also loads DG, and its width was chosen with f_u at ff (doc/notes/ffrc-cascode-width.md).
+     - ffrc block bench, extracted: ffrc_cx_share 0.638, 0.673 and 0.607 at tt, ss and ff
+   * - R35
+     - The pass device's drain path is largest at ff, 1.95 V, 85 C, where an exact injection reached only 20.2 dB.
+     - psrr_1m at ff without over-cancellation
+     - The match is set near 1.1, above 1, at every corner. The pass device's length was left as it is, since psrr_1m at ff is 27.43 dB.
+     - psrr_1m 27.43 dB at ff, 24.69 dB at ff_1v7_hot_low, 23.40 dB at ff_1v7_hot_high, 21.31 dB at ff_1v95_hot_high
+   * - R36
+     - ffrc's class A injection left a falling line step of 61 mV at tt and 81 mV at ss (extracted core), because Cc dVIN/dt was 16 uA against an I_f of 8 uA.
+     - weak falling line step
+     - Cc dVIN/dt is now 8.1 uA at tt and 9.0 uA at ss (extracted Cc) against an I_f of 9.8 and 7.4 uA. Project rows line_step_rise and line_step_fall hold 40 mV at every corner.
+     - line_step (extracted), listed below the table
+   * - R37
+     - With FFEN high the ground current was 47.7 uA at ff, 1.7 V, 85 C, passives low and 41.4 uA at ss, 1.95 V, 85 C, so ``make crossings`` failed on every run.
+     - an always-on domain pays the hot figure
+     - The scaled tail. Project row ground_current_corners holds 40 uA at tt, ss and ff.
+     - ground_current_corners 37.91 uA at ff (28.25 at tt, 20.94 at ss); 36.87 uA at ff_1v7_hot_low and 32.51 uA at ss_1v95_hot
+   * - R38
+     - For s near 0.65 the falling step at ss cannot meet 40 mV within the ground-current limit.
+     - fails two budgets together
+     - s = 0.5 and I_f with its feed 10.86 uA at tt. The point s = 0.7 was simulated and misses the ground current at ff, the falling step at ss and psrr_1m (table of design points above).
+     - line_step at ss 33.8 mV; regulator at 50 uA at every corner (ground_current_corners)
+   * - R39
+     - Scaling the tail with the error amplifier unchanged would move F to 0.70 to 0.78 and the split 27% off, and gm1 would fall to 0.61 rather than 0.5.
+     - breaks the offset technique
+     - Rs doubled (four strips a side), pair and mirror at their gate areas with W/L at 0.57 and 0.51 of the built (doc/offset_sizing.md).
+     - amp_op on the schematic: F 0.572, 0.559 and 0.601 at tt, ss and ff, pair headroom 112 mV at ss (at least 30 mV over Vdsat), W3L3 0.6% below a W1L1; offset_sigma 0.957 mV over 30 samples
+   * - R40
+     - ffrc's conductance at O1 and its current spread do not scale with the tail, so A1 with ffrc on would fall to about 34 dB and sigma_dI/gm1 rise to about 2 mV.
+     - misses the A1 and ffrc budget lines
+     - Mf cascoded by an lvt device with its gate on DG (doc/notes/ffrc-cascode-threshold.md), sink and feed units W=3.6 L=16, four times the area.
+     - model bench, schematic: A1 with ffrc on 39.50, 39.07 and 37.10 dB at tt, ss and ff, so ff still misses 38 dB. ``signoff sim signoff/ffrc.toml ffrc --samples 30``, extracted: sigma of ffrc_o1_ua 0.199 uA at tt and 0.164 uA at ss, 2.5 and 2.3 mV at the input, against 1 mV. Both budget lines are missed and listed below
+   * - R41
+     - A tolerance of 10% below the built f_u would cost the FFEN-low rejection at 10 kHz its 0.72 dB of margin at ff_1v7_hot_high.
+     - would fail psrr_10k_ffen_low at a crossing
+     - f_u placed between the built value and 10% above it, and the crossings run samples psrr with FFEN low at ff_1v7_hot_high.
+     - loop bench, extracted, against the built design: table below; psrr with FFEN low, 30 samples at ff_1v7_hot_high (doc/crossings.md)
+   * - R47
+     - The run-state benches drove FFEN at the corner's supply, so while the line step took VIN 0.25 V above it, ffrc's FFEN pull-up leaked 104 nA into DG at 85 C and VOUT settled 14.9 mV high at ff_1v7_hot_high. The same still gate against a rippling VIN lowered the PSRR at 10 kHz at the hot crossings.
+     - a bench fault, no row failed
+     - FFEN's high level now follows VIN, as from logic on VIN (doc/notes/ffen-level-line-step.md).
+     - line_step at ff_1v7_hot_high: settled shift 0.21 mV; psrr at 10 kHz at ff_1v7_hot_high 63.5 dB against 40.1 dB with the old drive
+   * - R48
+     - cal_switches' G pull-up (lvt) leaks 0.45 uA into G in run state at 85 C on the ff process. The trim does not see it, and with gm1 halved it is about 6 mV at the input: the VOUT error at 1 mA is 0.50% at ff_1v7_hot_high against 0.086% before, the same with FFEN low.
+     - lesser, every row holds
+     - None yet. A standard-threshold or longer pull-up would cut the leakage but must hold the power-up glitch (doc/notes/pull-up-leakage-offset.md).
+     - regulator at ff_1v7_hot_high: 0.50% at 1 mA and 0.59% at 2 mA (``make crossings``)
+
+The falling and rising line steps (line_step, 1 mA, extracted) are listed in doc/crossings.md and the README with the sign-off corners.
+
+f_u at 50 uA and 2 mA against the built design, both extracted, from the loop bench (``signoff sim signoff/pretrimo.toml loop --corner CORNER --at iload=5e-5,2e-3`` on this tree and on the tree before the change, and the same at the crossings with ``crossings/pretrimo_crossings.toml``). The first stage was scaled so that every ratio lies between 1.00 and 1.10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 50 uA, FFEN high (kHz)
+     - 50 uA, FFEN low (kHz)
+     - 2 mA, FFEN high (kHz)
+   * - tt
+     - 249.1 / 233.4 = 1.067
+     - 251.0 / 236.6 = 1.061
+     - 330.9 / 312.4 = 1.059
+   * - ss
+     - 215.1 / 203.2 = 1.058
+     - 216.3 / 204.9 = 1.055
+     - 277.1 / 266.1 = 1.041
+   * - ff
+     - 284.6 / 278.1 = 1.023
+     - 298.7 / 282.2 = 1.058
+     - 394.6 / 370.3 = 1.066
+   * - ff_1v7_hot_low
+     - 277.8 / 271.6 = 1.023
+     - 292.3 / 275.6 = 1.061
+     - 384.2 / 360.3 = 1.066
+   * - ff_1v7_hot_high
+     - 199.4 / 192.7 = 1.035
+     - 206.9 / 195.1 = 1.061
+     - 261.4 / 247.8 = 1.055
+   * - ss_1v7_cold_low
+     - 308.8 / 293.0 = 1.054
+     - 310.8 / 296.0 = 1.050
+     - 418.4 / 399.1 = 1.049
+   * - ff_1v95_hot_high
+     - 204.1 / 198.2 = 1.030
+     - 212.2 / 200.2 = 1.060
+     - 269.2 / 255.3 = 1.054
+   * - ss_1v95_hot
+     - 251.3 / 235.2 = 1.068
+     - 253.3 / 237.8 = 1.065
+     - 334.0 / 313.1 = 1.067
+
+Budget lines missed
+~~~~~~~~~~~~~~~~~~~
+
+- A1 with ffrc on is 37.10 dB at ff against 38 dB (39.50 and 39.07 dB at tt and ss, model bench on the schematic). It was 36.02 dB before the cascode.
+- sigma_dI/gm1 of ffrc is 2.5 mV at tt and 2.3 mV at ss against 1 mV. The spread is set by the threshold mismatch of Md (40 um2 of hvt) against Mf, which the cascode and the larger units do not touch, and a larger Md would need Mf larger by K and so more C_gv. The trim takes it out with the rest of the offset, and the trim range doubled at the input when gm1 halved: the 30 samples at tt end 25 or more codes short of either end stop.
+- The VOUT error at 2 mA is 0.59% at ff_1v7_hot_high (R48), over the 6.5 mV of the error budget, which is stated at 1 mA, where it is 0.50% (6.0 mV).

@@ -79,15 +79,16 @@ The two modes differ only in ffrc. Each figure is from the same sign-off run, ex
 
 ## Drawn blocks
 
-Every leaf block is drawn by one Magic Tcl script in `layout/` and has a configuration of its own, `signoff/BLOCK.toml`, whose run checks DRC and LVS and holds one row on the block alone at the three corners, simulated on its extracted netlist. Rows marked with samples are judged over 30 mismatch samples at each corner named. The areas are the blocks' bounding boxes as signoff measures them, 308,113 um2 in all, of which output_cap takes 77%.
+Every leaf block is drawn by one Magic Tcl script in `layout/` and has a configuration of its own, `signoff/BLOCK.toml`, whose run checks DRC and LVS and holds one row on the block alone at the three corners, simulated on its extracted netlist. Rows marked with samples are judged over 30 mismatch samples at each corner named. The areas are the blocks' bounding boxes as signoff measures them, 287,154 um2 in all, of which output_cap takes 83%.
 
 | Block | Row | Limit | Worst figure, extracted | Area |
 |---|---|---|---|---|
-| error_amp | pair_headroom (pair Vds at ss) | at least 105 mV | 212 mV at ss | 2,795 um2 |
+| error_amp | pair_headroom (pair Vds at ss) | at least 105 mV | 189 mV at ss | 2,416 um2 |
 | trim_dac | dac_dnl | at most 0.5 LSB | 0.29 LSB at tt, 30 samples | 4,833 um2 |
-| miller | miller_rz | at least 1.5 kohm | 4.25 kohm at ff | 39,965 um2 |
+| miller | miller_rz | at least 1.5 kohm | 7.70 kohm at ff | 20,373 um2 |
 | pass_device | pass_vsg_2ma | at most 1.1 V | 1.057 V at ss | 3,242 um2 |
-| ffrc | ffrc_lf_match | 0.9 to 1.3 | 1.205 at ff | 10,749 um2 |
+| ffrc | ffrc_lf_match | 0.9 to 1.3 | 1.164 at ff | 9,761 um2 |
+| ffrc | ffrc_hf_match (diode fed from the bias block) | 0.91 to 1.24 | 1.107 at tt (1.058 at ss) | |
 | bias | bias_unit_current (1 us and 1 ms ramps) | 1.2 to 2.9 uA | 1.39 uA at ss, 2.69 uA at ff | 1,829 um2 |
 | latch | latch_offset | at most 15 mV | 12.75 mV at ff, 30 samples at each corner | 1,256 um2 |
 | cal_switches | og_switch (O1-G gate over the pass gate's range) | at most 5 kohm | 1.93 kohm at tt | 1,947 um2 |
@@ -130,11 +131,13 @@ The largest move is 5 ns on calibration_us at tt, 0.04% of its limit.
 
 ## Design notes
 
-The mirror of the error amplifier is degenerated with res_high_po source resistors, so it carries a third of the offset variance. F = Gm3/gm1 is 0.562 at tt (0.546 at ss, 0.595 at ff) on the amp_op bench with the schematic, and the mirror is drawn at W3L3 = a W1L1 within 1.2%. The predicted untrimmed sigma is 0.94 mV. The offset bench gave 0.98 mV over 30 samples on the schematic, 0.948 mV over 30 samples on the extracted blocks (row offset_sigma), and 1.037 mV over 100 samples in `make cal-sweep`. ffrc adds the spread of Mf's current against its sink, 0.90 mV at the input at tt (`signoff sim signoff/ffrc.toml ffrc --samples 30 --schematic`), which the trim removes with the rest. The offset sizing (fitted mismatch coefficients, A, B, R, F, a and the areas) is in [doc/offset_sizing.md](doc/offset_sizing.md), the calibration sweep in [doc/cal_sweep.md](doc/cal_sweep.md), the design review with its recorded runs in [doc/design_review.rst](doc/design_review.rst), the crossings in [doc/crossings.md](doc/crossings.md), and the design failures met so far in `doc/notes/`.
+The first stage runs on a 10 uA tail with Cc of 17 MIM units (30.9 pF) and Rz of 8.7 kohm. Against the first 20 uA design the tail and Cc were scaled down together and Rz up, which keeps f_u, the start-up slew and the loop gain above the Miller zero, and the saving pays for ffrc. Rz stops short of twice its old value, because the pass gate's capacitance against Rz makes a pole that costs gain margin at 2 mA. The design points and their simulated figures are in the design review, section "Scaled first stage".
 
-ffrc feeds Mf, a pfet_01v8_hvt from VIN into O1, from the gate of its own diode, and holds that gate with a MIM capacitor Cx above a corner near 280 kHz. Below the corner the injection is s K Cx (K = 8, Mf to diode), set against the Miller branch's s Cc, and above it gm_f Cx/(Cx + C_gv), set against 1/Rz. The first match is a ratio of capacitors and gives the rejection at 10 kHz. The second needs more current than the ground-current limit allows, so PSRR at 1 MHz stays near 10 dB. While CAL is high, Cx hangs on a copy of the diode and Mf's gate follows VIN, so a ramping or rippling supply during calibration stays common to O1 and D1.
+The mirror of the error amplifier is degenerated with res_high_po source resistors, so it carries a third of the offset variance. F = Gm3/gm1 is 0.572 at tt (0.559 at ss, 0.601 at ff) on the amp_op bench with the schematic, and the mirror is drawn at W3L3 = a W1L1 within 0.6%. The pair and mirror kept their gate areas when the tail was halved, so the predicted untrimmed sigma is 0.93 mV and the offset bench gives 0.957 mV over 30 samples on the extracted blocks (row offset_sigma). ffrc adds the spread of Mf's current against its sinks, 2.5 mV at the input at tt (`signoff sim signoff/ffrc.toml ffrc --samples 30`), which the trim removes with the rest. The offset sizing (fitted mismatch coefficients, A, B, R, F, a and the areas) is in [doc/offset_sizing.md](doc/offset_sizing.md), the calibration sweep in [doc/cal_sweep.md](doc/cal_sweep.md), the design review with its recorded runs in [doc/design_review.rst](doc/design_review.rst), the crossings in [doc/crossings.md](doc/crossings.md), and the design failures met so far in `doc/notes/`.
 
-The design misses some budget lines of "Pretrimo architecture" that no row states. The first-stage gain is 37.1 dB at tt with ffrc on (36.0 dB at ff) against 38 dB, from gm1 and r1 of the model bench. The unity-gain frequency at 50 uA, tt is 233 kHz, below the 300 to 330 kHz window. miller takes 39,965 um2 against the 33,000 um2 budget for Cc, because the MIM generator's unit pitch is 33 x 32 um for a 30 um plate. ffrc's current spread is 1.07 mV at the input at ss against 1 mV. The start-up at ss reaches 28.2 us in the worst of 30 mismatch samples (`make crossings`) against the 27 us budget, with 26.33 us on the nominal run. The ground current, which the specification states at typical, is higher at the hot corners with ffrc on. These are written up in the design review and `doc/notes/`.
+ffrc feeds Mf, a pfet_01v8_hvt from VIN, from the gate of its own diode, and holds that gate with a MIM capacitor Cx above a corner near 600 kHz. Mf reaches O1 through an lvt cascode whose gate is also on the diode's gate, so Mf's output conductance stays off O1. Below the corner the injection is s K Cx (K = 9, Mf to diode), set against the Miller branch's s Cc, and above it gm_f Cx/(Cx + C_gv), set against 1/Rz. The first match is a ratio of capacitors and gives the rejection at 10 kHz. The second is set near 1.1 by Mf's width and tracks over the corners because the diode is fed from the bias block's U_T/R current, which gives about 28 dB at 1 MHz. While CAL is high, Cx hangs on a copy of the diode and Mf's gate follows VIN, so a ramping or rippling supply during calibration stays common to O1 and D1.
+
+The design misses some budget lines of "Pretrimo architecture" that no row states. The first-stage gain with ffrc on is 37.1 dB at ff against 38 dB (39.5 dB at tt, model bench on the schematic). ffrc's current spread is 2.5 mV at the input at tt against 1 mV, set by the diode's threshold mismatch against Mf. The VOUT error at 2 mA is 0.59% at ff_1v7_hot_high, where the G pull-up's leakage lands at the input (doc/notes/pull-up-leakage-offset.md). The unity-gain frequency at 50 uA, tt is 249 kHz, below the 300 to 330 kHz window, since the scaling held it at the built value. miller takes 20,373 um2 against 20,000 um2 for Cc at half the tail, because the MIM generator's unit pitch is 33 x 32 um for a 30 um plate. The start-up at ss reaches 27.6 us in the worst of 30 mismatch samples (`make crossings`) against the 27 us budget, with 25.8 us on the nominal run. These are written up in the design review and `doc/notes/`.
 
 ## Setup and test
 
