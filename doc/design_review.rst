@@ -595,4 +595,6 @@ Budget lines missed
 
 - A1 with ffrc on is 37.10 dB at ff against 38 dB (39.50 and 39.07 dB at tt and ss, model bench on the schematic). It was 36.02 dB before the cascode.
 - sigma_dI/gm1 of ffrc is 2.5 mV at tt and 2.3 mV at ss against 1 mV. The spread is set by the threshold mismatch of Md (40 um2 of hvt) against Mf, which the cascode and the larger units do not touch, and a larger Md would need Mf larger by K and so more C_gv. The trim takes it out with the rest of the offset, and the trim range doubled at the input when gm1 halved: the 30 samples at tt end 25 or more codes short of either end stop.
+- PSRR at 1 MHz under mismatch at the crossing ff_1v95_hot_high: 11.8 to 24.1 dB over 30 samples, 19 of them under 20 dB, with the worst samples as low at 100 Hz. With FFEN high the nominal rejection at ss is flat at 48 dB below 3 kHz, against 62 dB at 100 Hz with FFEN low, so ffrc's DC current at O1 follows VIN. This term is not yet mended (doc/crossings.md).
+- The unity-gain frequency at 50 uA, tt is 249 kHz, below the 300 to 330 kHz window, because the scaling holds it at the built value. miller takes 20,373 um2 against 20,000 um2 for Cc at half the tail. The start-up at ss reaches 27.6 us in the worst of 30 samples against 27 us.
 - The VOUT error at 2 mA is 0.59% at ff_1v7_hot_high (R48), over the 6.5 mV of the error budget, which is stated at 1 mA, where it is 0.50% (6.0 mV).

@@ -181,7 +181,7 @@ proc report {model transistors} {
             puts $doc ""
         }
     }
-    puts $doc "The model draws only the amplifier's input offset, while each transistor sample also carries mismatch of the divider, the DAC units, the latch and ffrc (Mf against its sink, about 0.9 mV at the input), so the transistors' codes and VOUT error spread wider. The offset bench holds O1 near 1.0 V in unity gain rather than at D1, so its mean also holds the first stage's finite-gain term (V_O1 - V_D1)/A1, which the search does not see because it compares O1 with D1. The sigmas are the figures to compare.\n"
+    puts $doc "The model draws only the amplifier's input offset, while each transistor sample also carries mismatch of the divider, the DAC units, the latch and ffrc (Mf against its sinks, about 2.5 mV at the input), so the transistors' codes and VOUT error spread wider. The offset bench holds O1 near 1.0 V in unity gain rather than at D1, so its mean also holds the first stage's finite-gain term (V_O1 - V_D1)/A1, which the search does not see because it compares O1 with D1. The sigmas are the figures to compare.\n"
     puts $doc "The histogram of final codes is `doc/images/cal_sweep.png`, drawn by `scripts/plot_datasheet.tcl` from `build/cal_sweep/codes.txt`."
     close $doc
 }

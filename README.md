@@ -24,58 +24,64 @@ The datasheet, with ports, operating range, results, the model, power-up behavio
 
 ## Results
 
-All figures in the first table come from one `signoff run signoff/pretrimo.toml` of this tree, the one that CI ran on a clean clone. Every leaf block (bias, error_amp, trim_dac, cal_switches, latch, miller, pass_device, divider, output_cap and ffrc) is simulated as extracted from its layout (capacitance only), so signoff labels every row "met" on the extracted core. The levels above, `pretrimo_core` and `pretrimo`, are schematic netlists that join the extracted blocks with estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and capacitors high) and ff (1.95 V, 85 C, low). FFEN is high unless the row says otherwise. The column "Before" is the previous sign-off run, in which bias, latch, cal_switches, divider and output_cap were still schematics with estimated wire loads.
+All figures in the first table come from one `signoff run signoff/pretrimo.toml` of this tree, the one that CI ran on a clean clone. Every leaf block (bias, error_amp, trim_dac, cal_switches, latch, miller, pass_device, divider, output_cap and ffrc) is simulated as extracted from its layout (capacitance only), so signoff labels every row "met" on the extracted core. The levels above, `pretrimo_core` and `pretrimo`, are schematic netlists that join the extracted blocks with estimated wire loads. The corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, resistors and capacitors high) and ff (1.95 V, 85 C, low). FFEN is high unless the row says otherwise. The column "Before" is the previous sign-off run, with the 20 uA first stage, and the margins are the distance of each worst figure from its limit.
 
-| Row | Limit | Worst figure | Before | Bench, corner |
-|---|---|---|---|---|
-| regulation_typ | at most 1 % | 0.164 % | 0.166 % | regulator, tt, 1 mA |
-| regulation | at most 1 % | 0.418 % | 0.420 % | regulator, tt, 50 uA (six runs from 0.052 %) |
-| vout_accuracy | at most 1 % | 0.164 % | 0.166 % | regulator, tt, 1 mA |
-| vout_accuracy_mismatch | at most 1 % | 0.240 % | 0.242 % | regulator, tt, 1 mA, 30 mismatch samples |
-| trim_end_stops | at least 1 LSB | 26 LSB | 21 LSB | regulator, tt, 1 mA, 30 mismatch samples (codes 26 to 37) |
-| startup_time | at most 30 us | 26.33 us | 26.13 us | regulator, ss, 1 mA |
-| psrr_10k | at least 26 dB | 47.3 dB | 47.4 dB | psrr, ss, 1 mA |
-| phase_margin | at least 45 deg | 66.4 deg | 68.0 deg | loop, ff, 50 uA |
-| undershoot | at most 150 mV | 25.8 mV | 25.4 mV | load_step, tt |
-| ground_current | at most 40 uA | 35.44 uA | 35.95 uA | regulator, tt, 50 uA |
-| bias_startup | at least 1 uA | 1.39 uA | 1.41 uA | bias_start, ss, 1 us ramp (1 ms before) |
-| power_up_glitch (project row) | at most 0.3 V | 0.175 V | 0.177 V | regulator, ss, 50 uA |
-| calibration_time (project row) | at least 12.0 us | 12.07 us, 13 cycles | 12.07 us | regulator, ff, 1 mA |
-| calibration_time_mismatch (project row) | at least 12.0 us | 12.62 us | 12.62 us | regulator, tt, 1 mA, 30 mismatch samples |
-| psrr_10k_ffrc (project row) | at least 33 dB | 47.3 dB | 47.4 dB | psrr, ss, 1 mA |
-| psrr_10k_mismatch (project row) | at least 33 dB | 49.2 dB | 48.8 dB | psrr, tt, 1 mA, 30 mismatch samples |
-| gain_margin (project row) | at least 12 dB | 15.1 dB | 14.9 dB | loop, tt, 2 mA |
-| calibration_ripple (project row) | at most 1 % | 0.164 % | 0.166 % | regulator, tt, 1 mA, 20 mV at 1 MHz on VIN during calibration |
-| ground_current_ffen_low (project row) | at most 31 uA | 27.28 uA | 27.67 uA | regulator, tt, 50 uA, FFEN low |
-| psrr_10k_ffen_low (project row) | at least 26 dB | 27.5 dB | 27.6 dB | psrr, ss, 1 mA, FFEN low |
-| phase_margin_ffen_low (project row) | at least 45 deg | 66.6 deg | 68.3 deg | loop, ff, 50 uA, FFEN low |
-| offset_sigma (stretch) | at most 3 mV | 0.95 mV | 0.93 mV | offset, tt, sigma of 30 mismatch samples |
-| psrr_1m (stretch) | at least 20 dB | 9.45 dB, missed | 9.64 dB | psrr, ss, 1 mA |
-| model_agreement | at most 20 % | 4.5 % | 4.3 % | model, tt (2.1 % at ss, 4.5 % at ff), model against the same netlist |
-| logic_bench | 0 | 0 failures | 0 | cal_logic, RTL with the model's comparator in Icarus |
-| logic_reset | 0 | 0 unknown outputs | 0 | cal_logic, RTL in Icarus |
-| flow_setup_slack | at least 0 ns | 297.57 ns | 297.57 ns | cal_flow, slow cell corner with 5 % derate, routed |
-| flow_hold_slack | at least 0 ns | 0.107 ns | 0.107 ns | cal_flow, fast cell corner with 5 % derate, routed |
-| flow_violations | 0 | 0 | 0 | cal_flow, detailed route |
+| Row | Limit | Worst figure | Before | Margin, after / before | Bench, corner |
+|---|---|---|---|---|---|
+| regulation_typ | at most 1 % | 0.133 % | 0.164 % | 0.867 / 0.836 % | regulator, tt, 1 mA |
+| regulation | at most 1 % | 0.439 % | 0.418 % | 0.561 / 0.582 % | regulator, ff, 2 mA (0.327 % at tt, 50 uA) |
+| vout_accuracy | at most 1 % | 0.354 % | 0.164 % | 0.646 / 0.836 % | regulator, ff, 1 mA |
+| vout_accuracy_mismatch | at most 1 % | 0.229 % | 0.240 % | 0.771 / 0.760 % | regulator, tt, 1 mA, 30 mismatch samples |
+| trim_end_stops | at least 1 LSB | 25 LSB | 26 LSB | 24 / 25 LSB | regulator, tt, 1 mA, 30 mismatch samples (codes 25 to 35) |
+| startup_time | at most 30 us | 25.83 us | 26.33 us | 4.17 / 3.67 us | regulator, ss, 1 mA |
+| psrr_10k | at least 26 dB | 47.9 dB | 47.3 dB | 21.9 / 21.3 dB | psrr, ss, 1 mA |
+| phase_margin | at least 45 deg | 60.4 deg | 66.4 deg | 15.4 / 21.4 deg | loop, ff, 50 uA |
+| undershoot | at most 150 mV | 27.0 mV | 25.8 mV | 123.0 / 124.2 mV | load_step, ff (27.0 mV at tt) |
+| ground_current | at most 40 uA | 28.25 uA | 35.44 uA | 11.75 / 4.56 uA | regulator, tt, 50 uA |
+| bias_startup | at least 1 uA | 1.389 uA | 1.389 uA | 0.389 / 0.389 uA | bias_start, ss, 1 us ramp |
+| power_up_glitch (project row) | at most 0.3 V | 0.135 V | 0.175 V | 0.165 / 0.125 V | regulator, ff, 50 uA |
+| calibration_time (project row) | at least 12.0 us | 12.07 us, 13 cycles | 12.07 us | 0.07 / 0.07 us | regulator, ff, 1 mA |
+| calibration_time_mismatch (project row) | at least 12.0 us | 12.62 us | 12.62 us | 0.62 / 0.62 us | regulator, tt, 1 mA, 30 mismatch samples |
+| psrr_10k_ffrc (project row) | at least 33 dB | 47.9 dB | 47.3 dB | 14.9 / 14.3 dB | psrr, ss, 1 mA |
+| psrr_10k_mismatch (project row) | at least 33 dB | 57.6 dB | 49.2 dB | 24.6 / 16.2 dB | psrr, tt, 1 mA, 30 mismatch samples |
+| gain_margin (project row) | at least 12 dB | 13.26 dB | 15.1 dB | 1.26 / 3.1 dB | loop, tt, 2 mA |
+| calibration_ripple (project row) | at most 1 % | 0.354 % | 0.164 % | 0.646 / 0.836 % | regulator, ff, 1 mA, 20 mV at 1 MHz on VIN during calibration |
+| ground_current_ffen_low (project row) | at most 31 uA | 17.53 uA | 27.28 uA | 13.47 / 3.72 uA | regulator, tt, 50 uA, FFEN low |
+| psrr_10k_ffen_low (project row) | at least 26 dB | 28.2 dB | 27.5 dB | 2.2 / 1.5 dB | psrr, ss, 1 mA, FFEN low |
+| phase_margin_ffen_low (project row) | at least 45 deg | 62.0 deg | 66.6 deg | 17.0 / 21.6 deg | loop, ff, 50 uA, FFEN low |
+| ground_current_corners (project row) | at most 40 uA | 37.91 uA | new row (48.2 uA at ff, 1 mA) | 2.09 uA | regulator, ff, 50 uA (28.25 at tt, 20.94 at ss) |
+| line_step_rise (project row) | at most 40 mV | 10.4 mV | new row (7.8 mV at tt) | 29.6 mV | line_step, ss, 1 mA |
+| line_step_fall (project row) | at most 40 mV | 34.0 mV | new row (62.1 mV at tt, 82.4 mV at ss) | 6.0 mV | line_step, ss, 1 mA (17.8 mV at tt, 9.5 mV at ff) |
+| psrr_1m_mismatch (project row) | at least 20 dB | 22.4 dB | new row | 2.4 dB | psrr, tt, 1 mA, 30 mismatch samples |
+| offset_sigma (stretch) | at most 3 mV | 0.957 mV | 0.948 mV | 2.04 / 2.05 mV | offset, tt, sigma of 30 mismatch samples |
+| psrr_1m (stretch) | at least 20 dB | 27.4 dB, met | 9.45 dB, missed | 7.4 / -10.6 dB | psrr, ff, 1 mA (28.0 at tt, 30.2 at ss) |
+| model_agreement | at most 20 % | 9.67 % | 4.5 % | 10.3 / 15.5 % | model, ff (6.28 % at tt, 3.81 % at ss), model against the same netlist |
+| logic_bench | 0 | 0 failures | 0 |  | cal_logic, RTL with the model's comparator in Icarus |
+| logic_reset | 0 | 0 unknown outputs | 0 |  | cal_logic, RTL in Icarus |
+| flow_setup_slack | at least 0 ns | 297.57 ns | 297.57 ns |  | cal_flow, slow cell corner with 5 % derate, routed |
+| flow_hold_slack | at least 0 ns | 0.107 ns | 0.107 ns |  | cal_flow, fast cell corner with 5 % derate, routed |
+| flow_violations | 0 | 0 | 0 |  | cal_flow, detailed route |
 
-Three figures moved by more than 10% of their margin between the two runs, all towards more margin:
+The first stage now runs on half the tail current, so the ground current fell by 7.2 uA at tt and by about 10 uA at the hot corners, the supply rejection at 1 MHz went from 9.45 to 27.4 dB at its worst corner, and the falling line step at ss from 82.4 to 34.0 mV. These were paid for as follows:
 
-- trim_end_stops, from 21 to 26 codes of margin. The 30 samples are other draws now that bias, latch, cal_switches and divider are extracted netlists and the latch's input pair is larger, and the codes spread over 26 to 37 instead of 26 to 42.
-- ground_current, from 35.95 to 35.44 uA (margin 4.05 to 4.56 uA). The drawn bias resistor has one more strip head in each half, which lowers the bias current by 1.5% (doc/notes/bias-resistor-segment-heads.md).
-- ground_current_ffen_low, from 27.67 to 27.28 uA (margin 3.33 to 3.72 uA), for the same reason.
+- gain_margin, from 15.1 to 13.26 dB. Rz is larger, and the pass gate's own capacitance against it makes a pole that does not scale (doc/notes/scaled-rz-gate-pole.md).
+- phase_margin, from 66.4 to 60.4 deg at ff, 50 uA. f_u is 2 to 7% above its earlier value, so that it is never below it at any corner or crossing.
+- vout_accuracy, from 0.164 to 0.354 % at ff, 1 mA. In run state the G pull-up leaks into G at 85 C, and with gm1 halved its share at the input doubles (doc/notes/pull-up-leakage-offset.md).
+- model_agreement, from 4.5 to 9.67 % at ff.
 
-The phase margin at ff, 50 uA lost 1.6 deg (7% of its margin), because the drawn output capacitor is 427.8 pF at tt against 400 pF on the schematic (metal4 over the metal3 plates adds 17.8 pF to the 410 pF of the units). The gain margin at 2 mA gained 0.23 dB (8%). The same run also holds the benches' new maximum time step, which moves no figure by more than 0.1% of its limit (section "Run time").
+The run-state benches now take FFEN's high level from VIN, as from logic on VIN (design review, R47). PSRR at tt and ss moved by less than 0.3 dB, while at ff the rejection at 10 kHz rose from 41.1 to 60.8 dB: with FFEN held still against a rippling VIN, the leakage of ffrc's FFEN pull-up at 85 C had carried ripple into DG (psrr bench, extracted, before and after the change).
 
-The two modes differ only in ffrc. Each figure is from the same sign-off run, except the noise (`signoff sim signoff/pretrimo.toml noise --corner tt --at ffen=0,1`, every block extracted), an estimate from `.noise`.
+The two modes differ only in ffrc. Each figure is from the same sign-off run, except the noise and the line step (`signoff sim signoff/pretrimo.toml noise line_step --corner tt --at ffen=0,1`, every block extracted), the noise an estimate from `.noise`.
 
 | At tt unless stated | FFEN high | FFEN low |
 |---|---|---|
-| Ground current at 50 uA | 35.44 uA | 27.28 uA |
-| PSRR at 10 kHz, worst corner | 47.3 dB (ss) | 27.5 dB (ss) |
-| PSRR at 1 MHz, worst corner | 9.45 dB (ss) | 2.84 dB (ss) |
-| Phase margin at 50 uA, worst corner | 66.4 deg (ff) | 66.6 deg (ff) |
-| Gain margin at 2 mA, worst corner | 15.1 dB (tt) | 15.1 dB (tt) |
-| Output noise, 10 Hz to 100 kHz | 30.1 uV rms | 20.7 uV rms |
+| Ground current at 50 uA | 28.25 uA | 17.53 uA |
+| PSRR at 10 kHz, worst corner | 47.9 dB (ss) | 28.2 dB (ss) |
+| PSRR at 1 MHz, worst corner | 27.4 dB (ff) | 2.29 dB (ss) |
+| Phase margin at 50 uA, worst corner | 60.4 deg (ff) | 62.0 deg (ff) |
+| Gain margin at 2 mA, worst corner | 13.26 dB (tt) | 13.18 dB (tt) |
+| VIN 1.7 to 1.95 V and back in 1 us, 1 mA | +6.7 / -17.8 mV | +97.2 / -104.7 mV |
+| Output noise, 10 Hz to 100 kHz | 44.7 uV rms | 22.5 uV rms |
 
 ## Drawn blocks
 
@@ -107,7 +113,7 @@ The planted circuit faults of the bias and the divider sit in their layout scrip
 
 ## Run time
 
-With every block extracted the netlists hold 1,123 MOS devices, 484 of them the pass device's fingers. ngspice caps its time step at the print step when `.tran` names no maximum, so the regulator took a point every 15 ns even where nothing moves. The regulator bench now allows steps of up to 100 ns and the load step 50 ns, and the start-up measure interpolates the entry into the band (doc/notes/transient-step-cap.md). The times are ngspice alone on an idle 8-core machine, on the run decks that `signoff sim signoff/pretrimo.toml regulator --corner tt --at iload=1e-3 --samples 0` and `signoff sim signoff/pretrimo.toml load_step --corner tt` write, with every block extracted.
+With every block extracted the netlists hold 1,128 MOS devices, 484 of them the pass device's fingers. ngspice caps its time step at the print step when `.tran` names no maximum, so the regulator took a point every 15 ns even where nothing moves. The regulator bench now allows steps of up to 100 ns and the load step 50 ns, and the start-up measure interpolates the entry into the band (doc/notes/transient-step-cap.md). The times are ngspice alone on an idle 8-core machine, on the run decks that `signoff sim signoff/pretrimo.toml regulator --corner tt --at iload=1e-3 --samples 0` and `signoff sim signoff/pretrimo.toml load_step --corner tt` write, with every block extracted.
 
 | Run | Before | After |
 |---|---|---|
@@ -161,7 +167,7 @@ make check
 | `make model-params` | the model bench at tt, copied to `model/tt.params` for the logic bench and the sweep |
 | `make typ` | the regulator (1 mA) and the load step at typical |
 | `make corners CORNER=ss VIN=1.7 TEMP=-40` | the regulator at one corner, with optional supply, temperature and `ILOAD` |
-| `make crossings` | every bench at the crossings of `crossings/pretrimo_crossings.toml`, then the regulator's 30 mismatch samples at ss and ff, and the psrr and loop benches' 30 samples at ss, ff, ff_1v7_hot_high and ff_1v95_hot_high (outside CI, about 35 minutes on 8 cores) |
+| `make crossings` | every bench at the crossings of `crossings/pretrimo_crossings.toml`, then the regulator's 30 mismatch samples at ss and ff, the psrr and loop benches' 30 samples at ss, ff, ff_1v7_hot_high and ff_1v95_hot_high, and the psrr bench's 30 samples with FFEN low at ff_1v7_hot_high (outside CI, about 40 minutes on 8 cores) |
 | `make mismatch-fit` | the pair and resistor mismatch bench and the offset sizing |
 | `make check` | everything above that gates CI, then sign-off |
 

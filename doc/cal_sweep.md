@@ -13,13 +13,13 @@ A draw fails when the code ends at 0 or 63, when CAL does not fall 13 cycles aft
 | | Model | Transistors |
 |---|---|---|
 | Draws | 1000 | 100 of 100 |
-| Untrimmed offset, mean and sigma | 0.285 mV, 0.930 mV | -1.967 mV, 1.037 mV (100 offset samples) |
-| Final codes | 25 to 37 | 27 to 37 |
-| VOUT error, mean and sigma | 0.1761 %, 0.0149 % | 0.1757 %, 0.0377 % |
-| Largest VOUT error | 0.2019 % | 0.2753 % |
+| Untrimmed offset, mean and sigma | 0.500 mV, 0.930 mV | -2.223 mV, 0.876 mV (100 offset samples) |
+| Final codes | 29 to 35 | 25 to 38 |
+| VOUT error, mean and sigma | 0.1410 %, 0.0292 % | 0.1268 %, 0.0473 % |
+| Largest VOUT error | 0.1910 % | 0.2287 % |
 | Failed draws | 0 | 0 |
 | Runs without figures | 0 | 0 |
 
-The model draws only the amplifier's input offset, while each transistor sample also carries mismatch of the divider, the DAC units, the latch and ffrc (Mf against its sink, about 0.9 mV at the input), so the transistors' codes and VOUT error spread wider. The offset bench holds O1 near 1.0 V in unity gain rather than at D1, so its mean also holds the first stage's finite-gain term (V_O1 - V_D1)/A1, which the search does not see because it compares O1 with D1. The sigmas are the figures to compare.
+The model draws only the amplifier's input offset, while each transistor sample also carries mismatch of the divider, the DAC units, the latch and ffrc (Mf against its sinks, about 2.5 mV at the input), so the transistors' codes and VOUT error spread wider. The offset bench holds O1 near 1.0 V in unity gain rather than at D1, so its mean also holds the first stage's finite-gain term (V_O1 - V_D1)/A1, which the search does not see because it compares O1 with D1. The sigmas are the figures to compare.
 
 The histogram of final codes is `doc/images/cal_sweep.png`, drawn by `scripts/plot_datasheet.tcl` from `build/cal_sweep/codes.txt`.

@@ -11,7 +11,7 @@ Pretrimo is a 1.2 V capless linear regulator for an always-on domain on SKY130. 
 | VREF | input | 1.0 V | reference, taken at FB, so VOUT = 1.2 V. The benches drive it from 1.0 V through 10 kohm |
 | CLK | input | 0 to VIN, 1 MHz | calibration clock, needed from the release of RST_N until CAL falls |
 | RST_N | input | 0 to VIN | low holds the logic in reset with the pass device off. Release it once VIN is above 1.7 V |
-| FFEN | input | 0 to VIN, static | high turns ffrc on (every figure below unless stated), low turns it off and saves its 8.3 uA. Change it only with RST_N low, because the trim found in one mode is off by ffrc's difference current in the other |
+| FFEN | input | 0 to VIN, static | high turns ffrc on (every figure below unless stated), low turns it off and saves 10.7 uA at tt. Change it only with RST_N low (section "Modes") |
 | VOUT | output | 1.2 V | regulated output, 50 uA to 2 mA |
 
 The calibration logic runs from VIN, because VOUT is at 0 V while it works. Its internal signals (CAL, EQ, LCLK, TRIM5 to TRIM0 and CMP) stay inside the macro.
@@ -34,59 +34,85 @@ Every figure comes from `signoff run signoff/pretrimo.toml` on this tree unless 
 
 | Row | Limit | Figure | Bench, corner, netlist |
 |---|---|---|---|
-| regulation_typ | at most 1 % | 0.164 % | regulator, tt, 1 mA, extracted |
-| regulation | at most 1 % | 0.418 % | regulator, tt, 50 uA, extracted |
-| vout_accuracy | at most 1 % | 0.164 % | regulator, tt, 1 mA, extracted |
-| vout_accuracy_mismatch | at most 1 % | 0.240 % | regulator, tt, 1 mA, 30 mismatch samples, extracted |
-| trim_end_stops | at least 1 LSB | 26 LSB | regulator, tt, 1 mA, 30 mismatch samples, extracted |
-| startup_time | at most 30 us | 26.33 us | regulator, ss, 1 mA, extracted |
-| psrr_10k | at least 26 dB | 47.30 dB | psrr, ss, 1 mA, extracted |
-| phase_margin | at least 45 deg | 66.4 deg | loop, ff, 50 uA, extracted |
-| undershoot | at most 150 mV | 25.8 mV | load_step, tt, extracted |
-| ground_current | at most 40 uA | 35.44 uA | regulator, tt, 50 uA, extracted |
+| regulation_typ | at most 1 % | 0.133 % | regulator, tt, 1 mA, extracted |
+| regulation | at most 1 % | 0.439 % | regulator, ff, 2 mA, extracted |
+| vout_accuracy | at most 1 % | 0.354 % | regulator, ff, 1 mA, extracted |
+| vout_accuracy_mismatch | at most 1 % | 0.229 % | regulator, tt, 1 mA, 30 mismatch samples, extracted |
+| trim_end_stops | at least 1 LSB | 25 LSB | regulator, tt, 1 mA, 30 mismatch samples, extracted |
+| startup_time | at most 30 us | 25.83 us | regulator, ss, 1 mA, extracted |
+| psrr_10k | at least 26 dB | 47.88 dB | psrr, ss, 1 mA, extracted |
+| phase_margin | at least 45 deg | 60.4 deg | loop, ff, 50 uA, extracted |
+| undershoot | at most 150 mV | 27.0 mV | load_step, ff, extracted |
+| ground_current | at most 40 uA | 28.25 uA | regulator, tt, 50 uA, extracted |
 | bias_startup | at least 1 uA | 1.39 uA | bias_start, ss, 1 us ramp, extracted |
-| model_agreement | at most 20 % | 4.50 % | model, tt, model against extracted |
+| model_agreement | at most 20 % | 9.67 % | model, ff, model against extracted |
 | logic_bench | 0 | 0 failures | cal_logic, RTL and model |
 | logic_reset | 0 | 0 unknown outputs | cal_logic, RTL in Icarus |
 | flow_setup_slack | at least 0 ns | 297.57 ns | cal_flow, slow cell corner, routed |
 | flow_hold_slack | at least 0 ns | 0.107 ns | cal_flow, fast cell corner, routed |
 | flow_violations | 0 | 0 | cal_flow, detailed route |
-| power_up_glitch (project row) | at most 0.3 V | 0.175 V | regulator, ss, 50 uA, extracted |
+| power_up_glitch (project row) | at most 0.3 V | 0.135 V | regulator, ff, 50 uA, extracted |
 | calibration_time (project row) | at least 12.0 us | 12.07 us (13 cycles) | regulator, ff, 1 mA, extracted |
 | calibration_time_mismatch (project row) | at least 12.0 us | 12.62 us | regulator, tt, 1 mA, 30 mismatch samples, extracted |
-| psrr_10k_ffrc (project row) | at least 33 dB | 47.30 dB | psrr, ss, 1 mA, extracted |
-| psrr_10k_mismatch (project row) | at least 33 dB | 49.17 dB | psrr, tt, 1 mA, 30 mismatch samples, extracted |
-| gain_margin (project row) | at least 12 dB | 15.13 dB | loop, tt, 2 mA, extracted |
-| calibration_ripple (project row) | at most 1 % | 0.164 % | regulator, tt, 1 mA, 20 mV at 1 MHz on VIN from the release of RST_N to the fall of CAL, extracted |
-| ground_current_ffen_low (project row) | at most 31 uA | 27.28 uA | regulator, tt, 50 uA, FFEN low, extracted |
-| psrr_10k_ffen_low (project row) | at least 26 dB | 27.48 dB | psrr, ss, 1 mA, FFEN low, extracted |
-| phase_margin_ffen_low (project row) | at least 45 deg | 66.6 deg | loop, ff, 50 uA, FFEN low, extracted |
-| offset_sigma (stretch) | at most 3 mV | 0.948 mV | offset, tt, sigma of 30 mismatch samples, extracted |
-| psrr_1m (stretch) | at least 20 dB | 9.45 dB, missed | psrr, ss, 1 mA, extracted |
+| psrr_10k_ffrc (project row) | at least 33 dB | 47.88 dB | psrr, ss, 1 mA, extracted |
+| psrr_10k_mismatch (project row) | at least 33 dB | 57.55 dB | psrr, tt, 1 mA, 30 mismatch samples, extracted |
+| gain_margin (project row) | at least 12 dB | 13.26 dB | loop, tt, 2 mA, extracted |
+| calibration_ripple (project row) | at most 1 % | 0.354 % | regulator, ff, 1 mA, 20 mV at 1 MHz on VIN from the release of RST_N to the fall of CAL, extracted |
+| ground_current_ffen_low (project row) | at most 31 uA | 17.53 uA | regulator, tt, 50 uA, FFEN low, extracted |
+| psrr_10k_ffen_low (project row) | at least 26 dB | 28.17 dB | psrr, ss, 1 mA, FFEN low, extracted |
+| phase_margin_ffen_low (project row) | at least 45 deg | 62.0 deg | loop, ff, 50 uA, FFEN low, extracted |
+| ground_current_corners (project row) | at most 40 uA | 37.91 uA | regulator, ff, 50 uA, extracted |
+| line_step_rise (project row) | at most 40 mV | 10.4 mV | line_step, ss, 1 mA, extracted |
+| line_step_fall (project row) | at most 40 mV | 34.0 mV | line_step, ss, 1 mA, extracted |
+| psrr_1m_mismatch (project row) | at least 20 dB | 22.37 dB | psrr, tt, 1 mA, 30 mismatch samples, extracted |
+| offset_sigma (stretch) | at most 3 mV | 0.957 mV | offset, tt, sigma of 30 mismatch samples, extracted |
+| psrr_1m (stretch) | at least 20 dB | 27.43 dB | psrr, ff, 1 mA, extracted |
 
-The README lists these against the previous run, in which bias, latch, cal_switches, divider and output_cap were schematics with estimated wire loads, and names the three figures that moved by more than 10% of their margin.
+The README lists these against the previous run, with the 20 uA first stage, with the margin of each before and after.
 
 The flow places cal_logic in 121 cells of sky130_fd_sc_hd, tap cells included, with 18 flip-flops, on a 70 x 70 um die, timed at ss_100C_1v60 and ff_n40C_1v95 with a derate of 5% on every delay.
 
 ## Modes
 
-ffrc is the only difference between the modes. The figures are from the sign-off run, except the noise, the line step and the load release, whose runs are named.
+ffrc is the only difference between the modes. The figures are from the sign-off run, except the noise and the line step, whose runs are named.
 
 | Item | FFEN high | FFEN low | Run |
 |---|---|---|---|
-| Ground current at 50 uA, tt | 35.44 uA | 27.28 uA | regulator, extracted |
-| PSRR at 10 kHz, tt / ss / ff | 53.1 / 47.3 / 47.6 dB | 29.0 / 27.5 / 30.7 dB | psrr, 1 mA, extracted |
-| PSRR at 1 MHz, tt / ss / ff | 10.1 / 9.5 / 10.4 dB | 3.1 / 2.8 / 3.1 dB | psrr, 1 mA, extracted |
-| Phase margin at 50 uA, tt / ss / ff | 69.8 / 73.6 / 66.4 deg | 70.0 / 73.6 / 66.6 deg | loop, extracted |
-| Gain margin at 2 mA, tt / ss / ff | 15.1 / 15.5 / 15.8 dB | 15.1 / 15.5 / 15.7 dB | loop, extracted |
-| Output noise at 1 / 10 / 100 kHz, tt | 200 / 103 / 75 nV/rtHz | 96 / 67 / 58 nV/rtHz | noise, 1 mA, extracted, `signoff sim signoff/pretrimo.toml noise line_step --corner tt --at ffen=0,1` |
-| Output noise, 10 Hz to 100 kHz, tt | 30.1 uV rms | 20.7 uV rms | the same run |
-| VIN 1.7 to 1.95 V in 1 us, overshoot, tt | 7.8 mV | 99.2 mV | line_step, 1 mA, extracted, the same run |
-| VIN 1.95 to 1.7 V in 1 us, undershoot, tt | 62.1 mV | 106.5 mV | the same run |
+| Ground current at 50 uA, tt | 28.25 uA | 17.53 uA | regulator, extracted |
+| PSRR at 10 kHz, tt / ss / ff | 66.7 / 47.9 / 60.8 dB | 29.8 / 28.2 / 31.5 dB | psrr, 1 mA, extracted |
+| PSRR at 1 MHz, tt / ss / ff | 28.0 / 30.2 / 27.4 dB | 2.6 / 2.3 / 2.7 dB | psrr, 1 mA, extracted |
+| Phase margin at 50 uA, tt / ss / ff | 65.4 / 68.9 / 60.4 deg | 65.5 / 68.8 / 62.0 deg | loop, extracted |
+| Gain margin at 2 mA, tt / ss / ff | 13.3 / 14.1 / 13.9 dB | 13.2 / 14.0 / 13.8 dB | loop, extracted |
+| Output noise at 1 / 10 / 100 kHz, tt | 270 / 151 / 119 nV/rtHz | 102 / 72 / 64 nV/rtHz | noise, 1 mA, extracted, `signoff sim signoff/pretrimo.toml noise line_step --corner tt --at ffen=0,1` |
+| Output noise, 10 Hz to 100 kHz, tt | 44.7 uV rms | 22.5 uV rms | the same run |
+| VIN 1.7 to 1.95 V in 1 us, overshoot, tt | 6.7 mV | 97.2 mV | line_step, 1 mA, extracted, the same run |
+| VIN 1.95 to 1.7 V in 1 us, undershoot, tt | 17.8 mV | 104.7 mV | the same run |
 
-- ffrc's own noise reaches VOUT through O1, mostly the flicker noise of Mf, its diode and the sink, which is why the low-frequency density doubles.
-- On a falling VIN the Miller branch asks for Cc dVIN/dt, 16 uA for 0.25 V in 1 us, while Mf can give up at most its 8 uA. It then runs out, and the loop supplies the rest, so the undershoot is larger than the overshoot.
-- The load step's release (1 to 0.1 mA in 5 us) overshoots by 32.6 mV at tt, 30.8 mV at ss and 29.4 mV at ff (load_step, extracted, the sign-off run).
+- ffrc's own noise reaches VOUT through O1, mostly the flicker noise of Mf, its diode and the sinks. With gm1 at half its earlier value it counts twice as much at the input, which is why the density at 1 kHz is 2.6 times that with FFEN low.
+- On a falling VIN the Miller branch asks for Cc dVIN/dt, 8.1 uA for 0.25 V in 1 us at tt, while Mf can give up at most its 9.8 uA before it turns off, so the undershoot stays within 40 mV. At ss, where Cc is 12% higher and I_f 25% lower, the loop supplies the rest and the dip is 34.0 mV (line_step, ss, extracted).
+- The load step's release (1 to 0.1 mA in 5 us) overshoots by 33.2 mV at tt, 32.0 mV at ss and 30.7 mV at ff (load_step, extracted, the sign-off run).
+
+FFEN must be changed only with RST_N low. In run state at 1 mA (`signoff sim signoff/pretrimo.toml ffen_step --corner tt|ss|ff`, every block extracted, FFEN raised at 20 us and lowered at 60 us with 10 ns edges, trim code 32):
+
+| Corner | VOUT lift on raising FFEN | VOUT dip on lowering it | Settled shift, FFEN high against low |
+|---|---|---|---|
+| tt | 206.2 mV | 12.0 mV | -0.49 mV |
+| ss | 278.0 mV | 12.4 mV | +2.40 mV |
+| ff | 199.3 mV | 10.5 mV | -2.68 mV |
+
+Raising FFEN turns the sinks on at once while Mf's gate, and Cx with it, still sit at VIN, so the sinks pull O1 and the pass gate down until the diode's feed has pulled Mf's gate and Cx down to the diode's voltage. That transient, not the settled shift, is what binds the pin to reset. The settled shift is ffrc's difference current at O1 with the trim held, which calibration removes when the mode is set before RST_N rises.
+
+### Ground current
+
+Ground current at 50 uA, calibrated, every block extracted, at each corner's own supply (`signoff sim signoff/pretrimo.toml regulator --corner CORNER --at iload=5e-5 --at temp=T --samples 0`, which also runs FFEN low). FFEN high / low:
+
+| Process, supply, passives | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt, 1.8 V, typical | 23.86 / 14.70 uA | 28.25 / 17.53 uA | 31.86 / 19.89 uA |
+| ss, 1.7 V, high | 20.94 / 12.68 uA | 24.85 / 15.17 uA | 28.01 / 17.18 uA |
+| ff, 1.95 V, low | 28.19 / 17.66 uA | 33.29 / 21.02 uA | 37.91 / 24.20 uA |
+
+The bias is PTAT, so every current in the first stage and in ffrc rises with temperature, and the low resistors of the ff corner raise it further. The highest figure at the crossings is 36.9 uA at ff, 1.7 V, 85 C, passives low (doc/crossings.md).
 
 ![Line step](images/line_step.png)
 
@@ -96,25 +122,25 @@ ffrc is the only difference between the modes. The figures are from the sign-off
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
-| gm1 (uS) | 150.4 | 138.8 | 165.1 |
-| r1 (Mohm) | 0.476 | 0.542 | 0.383 |
-| A1 = gm1 r1 (dB) | 37.1 | 37.5 | 36.0 |
-| c_o1 (pF) | 1.51 | 1.49 | 1.55 |
-| i_tail (uA) | 19.4 | 13.6 | 26.0 |
+| gm1 (uS) | 78.5 | 71.6 | 86.7 |
+| r1 (Mohm) | 1.201 | 1.252 | 0.825 |
+| A1 = gm1 r1 (dB) | 39.5 | 39.1 | 37.1 |
+| c_o1 (pF) | 0.65 | 0.65 | 1.35 |
+| i_tail (uA) | 9.72 | 6.73 | 13.07 |
 | gm of the pass device at 0.1 / 1 mA (mS) | 1.73 / 15.8 | 1.96 / 20.1 | 1.72 / 13.8 |
 | Cgs at 0.1 / 1 mA (pF) | 3.95 / 4.46 | 4.01 / 4.64 | 3.99 / 4.38 |
-| Rz (kohm) | 4.82 | 5.31 | 4.26 |
-| Cc (pF) | 68.4 | 76.4 | 60.9 |
+| Rz (kohm) | 8.73 | 9.62 | 7.72 |
+| Cc (pF) | 32.3 | 36.1 | 28.7 |
 | Output capacitor (pF) | 427.8 | 477.8 | 380.5 |
-| One trim code at the input (mV) | 0.522 | 0.397 | 0.680 |
+| One trim code at the input (mV) | 1.002 | 0.768 | 1.296 |
 
 | Corner | Model undershoot | Transistor undershoot | Difference |
 |---|---|---|---|
-| tt | 24.61 mV | 25.77 mV | 4.5 % |
-| ss | 23.08 mV | 23.58 mV | 2.1 % |
-| ff | 23.18 mV | 24.26 mV | 4.5 % |
+| tt | 25.33 mV | 27.03 mV | 6.3 % |
+| ss | 23.90 mV | 24.85 mV | 3.8 % |
+| ff | 24.42 mV | 27.03 mV | 9.7 % |
 
-The parameters and the undershoots come from the model bench in the sign-off run, on the extracted blocks. The model holds no supply, so ffrc appears in it only through r1 and c_o1. The model leaves out the on-resistance of the O1 to G switch, the voltage dependence of the capacitances, and every pole of the first stage other than its output node. Over the calibration sweep at tt its mean VOUT error is 0.176 %, the same as for the transistors' 100 samples.
+The parameters and the undershoots come from the model bench in the sign-off run, on the extracted blocks. The model holds no supply, so ffrc appears in it only through r1 and c_o1. The model leaves out the on-resistance of the O1 to G switch, the voltage dependence of the capacitances, and every pole of the first stage other than its output node. Over the calibration sweep at tt its mean VOUT error is 0.141 %, against 0.127 % for the transistors' 100 samples.
 
 ![Load step](images/load_step.png)
 
@@ -125,17 +151,17 @@ The pair and the mirror are sized by the area-optimal split of the offset varian
 | Quantity | Value |
 |---|---|
 | A | 56.6 (mV um)^2 |
-| B | 21.6 (mV um)^2 |
-| R, degeneration resistors | 1.83 (mV um)^2 |
-| F = Gm3/gm1 | 0.562 (0.546 at ss, 0.595 at ff) |
-| a = sqrt(B/A) | 0.618, drawn W3L3/W1L1 = 0.625 |
-| Predicted untrimmed sigma | 0.94 mV |
-| Offset bench, 30 samples, schematic | 0.98 mV |
-| Offset bench, 30 samples, extracted (row offset_sigma) | 0.948 mV |
-| Offset bench, 100 samples, extracted (`make cal-sweep`) | 1.037 mV |
-| ffrc, Mf against its sink, 30 samples, schematic | 0.90 mV at tt, 1.07 mV at ss, 0.74 mV at ff |
+| B | 22.4 (mV um)^2 |
+| R, degeneration resistors | 2.25 (mV um)^2 |
+| F = Gm3/gm1 | 0.572 (0.559 at ss, 0.601 at ff) |
+| a = sqrt(B/A) | 0.629, drawn W3L3/W1L1 = 0.625 |
+| Predicted untrimmed sigma | 0.93 mV |
+| Offset bench, 30 samples, schematic | 0.943 mV |
+| Offset bench, 30 samples, extracted (row offset_sigma) | 0.957 mV |
+| Offset bench, 100 samples, extracted (`make cal-sweep`) | 0.876 mV |
+| ffrc, Mf against its sinks, 30 samples, extracted (`signoff sim signoff/ffrc.toml ffrc --samples 30`, with gm1 of the model bench) | 2.54 mV at tt, 2.29 mV at ss, 2.66 mV at ff |
 
-The calibration sweep (`doc/cal_sweep.md`, from `make cal-sweep`) ran the model with the real logic over 1,000 offsets and the transistor regulator over 100 mismatch samples, both at tt and 1 mA, with every leaf block extracted and FFEN high. The model's final codes spread from 25 to 37 and the transistors' from 27 to 37, and no draw ended at an end stop or above 1 % of VOUT error. The VOUT error was 0.176 % with a sigma of 0.015 % on the model and 0.176 % with a sigma of 0.038 % on the transistors, and at most 0.202 % and 0.275 %. The transistors spread wider because each sample also carries mismatch of the divider, the DAC units, the latch and ffrc, which the model leaves out.
+The calibration sweep (`doc/cal_sweep.md`, from `make cal-sweep`) ran the model with the real logic over 1,000 offsets and the transistor regulator over 100 mismatch samples, both at tt and 1 mA, with every leaf block extracted and FFEN high. The model's final codes spread from 29 to 35 and the transistors' from 25 to 38, and no draw ended at an end stop or above 1 % of VOUT error. The VOUT error was 0.141 % with a sigma of 0.029 % on the model and 0.127 % with a sigma of 0.047 % on the transistors, and at most 0.191 % and 0.229 %. The transistors spread wider because each sample also carries mismatch of the divider, the DAC units, the latch and ffrc, which the model leaves out. With gm1 halved one code is 1.0 mV at the input, twice the earlier LSB, and the codes spread over a narrower range for the same offsets.
 
 ![Calibration sweep](images/cal_sweep.png)
 
@@ -146,9 +172,9 @@ The logic holds CAL high from reset. CAL opens the switch between the first stag
 | Item | Figure | Run |
 |---|---|---|
 | Reset to the fall of CAL | 13 cycles, 12.62 us | regulator, tt, 1 mA, extracted (calibration_us) |
-| VIN at 1.7 V to VOUT within 1 % | 21.18 us at tt, 26.33 us at ss | regulator, 1 mA, extracted (startup_us) |
-| Peak VOUT while VIN ramps in reset | 0.175 V | regulator, ss, 50 uA, extracted (power_up_glitch) |
-| VOUT without a clock | 1.1 uV, CAL high, 35.0 uA from VIN (26.0 uA with FFEN low) | regulator, tt, 1 mA, clock held low, extracted |
+| VIN at 1.7 V to VOUT within 1 % | 20.85 us at tt, 25.83 us at ss | regulator, 1 mA, extracted (startup_us) |
+| Peak VOUT while VIN ramps in reset | 0.135 V | regulator, ff, 50 uA, extracted (power_up_glitch) |
+| VOUT without a clock | 1.1 uV, CAL high, 27.9 uA from VIN (16.2 uA with FFEN low) | regulator, tt, 1 mA, clock held low, extracted |
 
 - The output glitch comes from the bench's 1.0 V reference, which is present while VIN is still low and back-drives FB through the input switches. The G pull-up holds it below 0.3 V at every corner.
 - ffrc keeps Mf's gate on its diode while CAL is high, with its filter capacitor held on a copy of the diode, so a supply still ramping at 1.95 V, or ripple on VIN, stays common to O1 and D1. With 20 mV at 1 MHz on VIN during calibration the search ends on the same code (row calibration_ripple).
@@ -161,13 +187,13 @@ The logic holds CAL high from reset. CAL opens the switch between the first stag
 
 | Item | Figure | Run |
 |---|---|---|
-| PSRR at 10 kHz | 53.1 dB at tt, 47.3 dB at ss | psrr, 1 mA, extracted |
-| PSRR at 1 MHz | 9.45 dB at ss | psrr, 1 mA, extracted |
-| Phase margin, 50 uA / 2 mA | 66.4 / 110.3 deg at ff | loop, extracted |
-| Gain margin at 2 mA | 15.1 dB at tt | loop, extracted |
-| Unity-gain frequency at 50 uA | 233 kHz at tt | loop, extracted |
+| PSRR at 10 kHz | 66.7 dB at tt, 47.9 dB at ss | psrr, 1 mA, extracted |
+| PSRR at 1 MHz | 28.0 dB at tt, 27.4 dB at ff | psrr, 1 mA, extracted |
+| Phase margin, 50 uA / 2 mA | 60.4 / 106.3 deg at ff | loop, extracted |
+| Gain margin at 2 mA | 13.26 dB at tt | loop, extracted |
+| Unity-gain frequency at 50 uA | 249 kHz at tt | loop, extracted |
 
-The rejection at 10 kHz comes from ffrc's low-frequency match, K Cx against Cc, a ratio of MIM capacitors. At 1 MHz ffrc delivers 0.50 to 0.76 of the current that the Miller branch needs (block bench), which leaves the stretch row missed. The noise bench has no row, so CI does not run it. Its figures (section "Modes") are an estimate from `.noise` in run state with the sparse solver. ngspice has no periodic noise analysis, so the clocked calibration contributes nothing to it, and the loop is linearised at its operating point.
+The rejection at 10 kHz comes from ffrc's low-frequency match, K Cx against Cc, a ratio of MIM capacitors. At 1 MHz it comes from the high-frequency match gm_f Rz Cx/(Cx + C_gv), 1.06 to 1.11 over the corners on the ffrc block bench, where the diode is fed from the bias block as in the regulator. The noise bench has no row, so CI does not run it. Its figures (section "Modes") are an estimate from `.noise` in run state with the sparse solver. ngspice has no periodic noise analysis, so the clocked calibration contributes nothing to it, and the loop is linearised at its operating point.
 
 ![PSRR](images/psrr.png)
 
@@ -175,15 +201,15 @@ The rejection at 10 kHz comes from ffrc's low-frequency match, K Cx against Cc, 
 
 ## Drawn blocks
 
-Every leaf block is drawn, and each passes DRC, LVS and one row of its own in `signoff/BLOCK.toml` at tt, ss and ff, on its extracted netlist. The areas are the bounding boxes that signoff measures. The ten blocks take 308,113 um2, of which output_cap is 237,951 um2 (77%) and the three blocks that hold MIM capacitors (output_cap, miller and ffrc) 288,665 um2 (94%). The blocks are not yet joined into one macro, so the IP's area is the sum of its blocks until the macro's bounding box is drawn.
+Every leaf block is drawn, and each passes DRC, LVS and one row of its own in `signoff/BLOCK.toml` at tt, ss and ff, on its extracted netlist. The areas are the bounding boxes that signoff measures. The ten blocks take 287,154 um2, of which output_cap is 237,951 um2 (83%) and the three blocks that hold MIM capacitors (output_cap, miller and ffrc) 268,085 um2 (93%). The blocks are not yet joined into one macro, so the IP's area is the sum of its blocks until the macro's bounding box is drawn.
 
 | Block | Area | Row on the block alone | Worst figure, extracted |
 |---|---|---|---|
-| error_amp | 2,795 um2 | pair_headroom at least 105 mV | 212 mV at ss |
+| error_amp | 2,416 um2 | pair_headroom at least 105 mV | 189 mV at ss |
 | trim_dac | 4,833 um2 | dac_dnl at most 0.5 LSB | 0.29 LSB, 30 mismatch samples at tt |
-| miller | 39,965 um2 | miller_rz at least 1.5 kohm | 4.25 kohm at ff |
+| miller | 20,373 um2 | miller_rz at least 1.5 kohm | 7.70 kohm at ff |
 | pass_device | 3,242 um2 | pass_vsg_2ma at most 1.1 V | 1.057 V at ss |
-| ffrc | 10,749 um2 | ffrc_lf_match 0.9 to 1.3 | 1.205 at ff |
+| ffrc | 9,761 um2 | ffrc_lf_match 0.9 to 1.3, ffrc_hf_match 0.91 to 1.24 | 1.164 at ff, 1.107 at tt |
 | bias | 1,829 um2 | bias_unit_current 1.2 to 2.9 uA after 1 us and 1 ms ramps | 1.39 uA at ss, 2.69 uA at ff |
 | latch | 1,256 um2 | latch_offset at most 15 mV | 12.75 mV at ff, 30 mismatch samples at each corner |
 | cal_switches | 1,947 um2 | og_switch at most 5 kohm | 1.93 kohm at tt |
@@ -211,9 +237,9 @@ The output capacitor is 225 units of 30 x 30 um. The extracted capacitance from 
 ## Not covered
 
 - The blocks are drawn but not yet joined into one macro. The wiring between them is in the simulation only as the estimated wire loads of `pretrimo_core` (Cw_g, Cw_o1, Cw_d1, Cw_fb, Cw_nbias).
-- Mismatch in the regulator rows is run at tt only (30 samples in CI, 100 in the sweep), and in the latch and divider block rows at tt, ss and ff. The crossings and the 30-sample runs at ss and ff were made outside CI and are recorded in `doc/crossings.md`.
-- The first-stage gain with ffrc on is 36.0 to 37.5 dB against the 38 dB budget, the unity-gain frequency at 50 uA is below its 300 to 330 kHz window, miller is larger than its area budget, ffrc's current spread is 1.07 mV at the input at ss against 1 mV, and the start-up at ss reaches 28.2 us in the worst of 30 mismatch samples against the 27 us budget. No row of the specification states these, and every row holds.
-- Noise is an estimate, as stated above. The supply rejection at 1 MHz misses the stretch row, because ffrc's current within the ground-current limit covers only part of the Miller branch's (the design review's attempts).
-- The ground current is stated at typical. With FFEN high it is higher at the hot corners, as the crossings record shows.
+- Mismatch in the regulator rows is run at tt only (30 samples in CI, 100 in the sweep), and in the latch and divider block rows at tt, ss and ff. The crossings and the 30-sample runs at ss, ff and two crossings were made outside CI and are recorded in `doc/crossings.md`, with their misses: PSRR under mismatch at ff, 1.95 V, 85 C, passives high falls to 11.8 dB at 1 MHz and 33.3 dB at 10 kHz, for a reason not yet found, and six run-state samples at the fixed trim code stop at their operating point.
+- The first-stage gain with ffrc on is 37.1 dB at ff against the 38 dB budget, ffrc's current spread is 2.3 to 2.7 mV at the input against 1 mV, the unity-gain frequency at 50 uA is below its 300 to 330 kHz window, miller is 2% over its area budget, and the start-up at ss reaches 27.6 us in the worst of 30 mismatch samples against the 27 us budget. No row of the specification states these, and every row holds.
+- In run state the pass-gate pull-up leaks into G at 85 C on the ff process, which puts the VOUT error at 0.50% at 1 mA and 0.59% at 2 mA at ff, 1.7 V, 85 C, passives high.
+- Noise is an estimate, as stated above.
 - No watchdog closes the loop if the clock never runs.
 - The model is checked against the transistors on the load step only. Its calibration is the ideal latch, and its VOUT error is checked only against the sweep's distribution.
