@@ -65,10 +65,11 @@ corners: rtl
 # Each bench once at every crossing of crossings/pretrimo_crossings.toml, then the regulator's
 # 30 mismatch samples at ss and ff, and the psrr and loop benches' 30 samples at ss, ff,
 # ff_1v7_hot_high and ff_1v95_hot_high, the crossings with the lowest PSRR with FFEN low and
-# high, and the psrr bench's 30 samples with FFEN low at ff_1v7_hot_high, where the loop gain
-# alone sets the rejection at 10 kHz. A run that fails is reported and the rest go on. The
-# sampled psrr and loop runs keep their logs in build/crossings. Without --at the samples run
-# only at the deck's own parameters, so both loads of the row phase_margin are named.
+# high. The crossings' own row psrr_10k_ffen_low_mismatch adds FFEN-low samples to each psrr
+# run, for ff_1v7_hot_high above all, where the loop gain alone sets the rejection at 10 kHz.
+# A run that fails is reported and the rest go on. The sampled psrr and loop runs keep their
+# logs in build/crossings. Without --at the loop's samples run only at the deck's own 50 uA,
+# so both loads of the row phase_margin are named.
 CROSSINGS := ff_1v7_hot_low ff_1v7_hot_high ss_1v7_cold_low ff_1v95_hot_high ss_1v95_hot
 CROSSING_BENCHES := regulator load_step line_step psrr loop bias_start
 SAMPLED_CORNERS := ss ff ff_1v7_hot_high ff_1v95_hot_high
@@ -97,9 +98,6 @@ crossings: rtl layout
 	        --at iload=5e-5,2e-3 --out build/crossings/loop-$$corner-30 \
 	        || failed="$$failed loop-30@$$corner"; \
 	done; \
-	$(SIGNOFF) sim -j $(JOBS) crossings/pretrimo_crossings.toml psrr --corner ff_1v7_hot_high --samples 30 \
-	    --at ffen=0 --out build/crossings/psrr-ffen-low-ff_1v7_hot_high-30 \
-	    || failed="$$failed psrr-ffen-low-30@ff_1v7_hot_high"; \
 	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
 
 # CALIBRATION SWEEP

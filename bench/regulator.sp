@@ -27,9 +27,10 @@ Rrst rstsrc rst_n 100
 Bripple vin vramp v = {ripple} * sin(2 * pi * 1e6 * (time - {tcross})) * (time > {tcross}) * (v(xdut.cal) > {vdd / 2})
 
 * MODE
-* FFEN is static. Rows that run with ffrc off set ffen to 0.
+* FFEN is static. Rows that run with ffrc off set ffen to 0. Its high level follows VIN, ramp
+* and ripple, as from logic on VIN.
 .param ffen=1
-Vffen ffensrc 0 pwl(0 0 {tramp} {ffen*vdd})
+Effen ffensrc 0 vin 0 {ffen}
 Rffen ffensrc ffen 100
 
 * LOAD

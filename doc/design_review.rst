@@ -475,7 +475,7 @@ Terms that do not scale
 Repairs of R32 to R41
 ~~~~~~~~~~~~~~~~~~~~~
 
-R32 to R41 are the design review's findings on ffrc as first built and on the plan for this stage. R47 and R48 are the project's own findings from the runs of the new design. Unless a row names another run, its figures come from the sign-off run of this tree (``signoff run signoff/pretrimo.toml``, every leaf block extracted) or, at the crossings, from ``make crossings`` (doc/crossings.md). No limit was eased.
+R32 to R41 are the design review's findings on ffrc as first built and on the plan for this stage. R42 is the review's finding on the hard macro, still open. R47 and R48 are the project's own findings from the runs of the new design. Unless a row names another run, its figures come from the sign-off run of this tree (``signoff run signoff/pretrimo.toml``, every leaf block extracted) or, at the crossings, from ``make crossings`` (doc/crossings.md). No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -509,7 +509,7 @@ R32 to R41 are the design review's findings on ffrc as first built and on the pl
      - ffrc's class A injection left a falling line step of 61 mV at tt and 81 mV at ss (extracted core), because Cc dVIN/dt was 16 uA against an I_f of 8 uA.
      - weak falling line step
      - Cc dVIN/dt is now 8.1 uA at tt and 9.0 uA at ss (extracted Cc) against an I_f of 9.8 and 7.4 uA. Project rows line_step_rise and line_step_fall hold 40 mV at every corner.
-     - line_step (extracted), listed below the table
+     - line_step_fall 17.80, 33.95 and 9.52 mV and line_step_rise 6.70, 10.43 and 3.73 mV at tt, ss and ff; the falling step at most 23.4 mV at the crossings
    * - R37
      - With FFEN high the ground current was 47.7 uA at ff, 1.7 V, 85 C, passives low and 41.4 uA at ss, 1.95 V, 85 C, so ``make crossings`` failed on every run.
      - an always-on domain pays the hot figure
@@ -519,7 +519,7 @@ R32 to R41 are the design review's findings on ffrc as first built and on the pl
      - For s near 0.65 the falling step at ss cannot meet 40 mV within the ground-current limit.
      - fails two budgets together
      - s = 0.5 and I_f with its feed 10.86 uA at tt. The point s = 0.7 was simulated and misses the ground current at ff, the falling step at ss and psrr_1m (table of design points above).
-     - line_step at ss 33.8 mV; regulator at 50 uA at every corner (ground_current_corners)
+     - line_step_fall 33.95 mV at ss; ground_current_corners 37.91 uA at ff
    * - R39
      - Scaling the tail with the error amplifier unchanged would move F to 0.70 to 0.78 and the split 27% off, and gm1 would fall to 0.61 rather than 0.5.
      - breaks the offset technique
@@ -534,7 +534,12 @@ R32 to R41 are the design review's findings on ffrc as first built and on the pl
      - A tolerance of 10% below the built f_u would cost the FFEN-low rejection at 10 kHz its 0.72 dB of margin at ff_1v7_hot_high.
      - would fail psrr_10k_ffen_low at a crossing
      - f_u placed between the built value and 10% above it, and the crossings run samples psrr with FFEN low at ff_1v7_hot_high.
-     - loop bench, extracted, against the built design: table below; psrr with FFEN low, 30 samples at ff_1v7_hot_high (doc/crossings.md)
+     - loop bench, extracted, against the built design: f_u 1.023 to 1.068 times the built value at every corner and crossing (table below); crossings row psrr_10k_ffen_low_mismatch at ff_1v7_hot_high: 27.14 to 28.12 dB over 30 samples
+   * - R42
+     - The macro's configuration would judge VOUT error alone, so PSRR, phase and gain margin would never run with the top-level wiring.
+     - binding rows signed without the macro's wiring
+     - Open: the hard macro and its configuration are not drawn yet. The leaf-level runs keep the core's estimated wire loads (Cw_g, Cw_o1, Cw_d1, Cw_fb, Cw_nbias).
+     - none yet
    * - R47
      - The run-state benches drove FFEN at the corner's supply, so while the line step took VIN 0.25 V above it, ffrc's FFEN pull-up leaked 104 nA into DG at 85 C and VOUT settled 14.9 mV high at ff_1v7_hot_high. The same still gate against a rippling VIN lowered the PSRR at 10 kHz at the hot crossings.
      - a bench fault, no row failed
@@ -545,8 +550,6 @@ R32 to R41 are the design review's findings on ffrc as first built and on the pl
      - lesser, every row holds
      - None yet. A standard-threshold or longer pull-up would cut the leakage but must hold the power-up glitch (doc/notes/pull-up-leakage-offset.md).
      - regulator at ff_1v7_hot_high: 0.50% at 1 mA and 0.59% at 2 mA (``make crossings``)
-
-The falling and rising line steps (line_step, 1 mA, extracted) are listed in doc/crossings.md and the README with the sign-off corners.
 
 f_u at 50 uA and 2 mA against the built design, both extracted, from the loop bench (``signoff sim signoff/pretrimo.toml loop --corner CORNER --at iload=5e-5,2e-3`` on this tree and on the tree before the change, and the same at the crossings with ``crossings/pretrimo_crossings.toml``). The first stage was scaled so that every ratio lies between 1.00 and 1.10.
 

@@ -36,7 +36,7 @@ for {set column 0} {$column < 6} {incr column} {
     draw metal4 [expr {$x - 0.26}] $bus_top [expr {$x + 0.26}] $cap_bottom
 }
 
-# upper row
+# UPPER ROW
 # A single row gets no stubs from the generator, so each top plate is tied across the 1.2 um
 # gap to the stub of the column below.
 place -$unit_pitch $row_pitch

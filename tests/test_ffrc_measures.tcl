@@ -17,6 +17,7 @@ set reversed [figures ffrc reversed]
 test reversed-lf {} {near [dict get $reversed ffrc_lf_match] -0.6173 0.001} 1
 test reversed-hf {} {near [dict get $reversed ffrc_hf_match] -0.9619 0.001} 1
 test reversed-corner {} {dict exists $reversed ffrc_corner_khz} 0
+test reversed-share {DG is read apart from the injection, so its sign stays} {near [dict get $reversed ffrc_cx_share] 0.8096 0.001} 1
 
 # NO GATE NODE
 # Without DG the division cannot be read and must not be printed.

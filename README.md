@@ -137,13 +137,13 @@ The largest move is 5 ns on calibration_us at tt, 0.04% of its limit.
 
 ## Design notes
 
-The first stage runs on a 10 uA tail with Cc of 17 MIM units (30.9 pF) and Rz of 8.7 kohm. Against the first 20 uA design the tail and Cc were scaled down together and Rz up, which keeps f_u, the start-up slew and the loop gain above the Miller zero, and the saving pays for ffrc. Rz stops short of twice its old value, because the pass gate's capacitance against Rz makes a pole that costs gain margin at 2 mA. The design points and their simulated figures are in the design review, section "Scaled first stage".
+The first stage runs on a 10 uA tail with Cc of 17 MIM units and Rz of 8.7 kohm (32.4 pF and 8.73 kohm at tt extracted, from the model bench of the sign-off run). Against the first 20 uA design the tail and Cc were scaled down together and Rz up, which keeps f_u, the start-up slew and the loop gain above the Miller zero, and the saving pays for ffrc. Rz stops short of twice its old value, because the pass gate's capacitance against Rz makes a pole that costs gain margin at 2 mA. The design points and their simulated figures are in the design review, section "Scaled first stage".
 
-The mirror of the error amplifier is degenerated with res_high_po source resistors, so it carries a third of the offset variance. F = Gm3/gm1 is 0.572 at tt (0.559 at ss, 0.601 at ff) on the amp_op bench with the schematic, and the mirror is drawn at W3L3 = a W1L1 within 0.6%. The pair and mirror kept their gate areas when the tail was halved, so the predicted untrimmed sigma is 0.93 mV and the offset bench gives 0.957 mV over 30 samples on the extracted blocks (row offset_sigma). ffrc adds the spread of Mf's current against its sinks, 2.5 mV at the input at tt (`signoff sim signoff/ffrc.toml ffrc --samples 30`), which the trim removes with the rest. The offset sizing (fitted mismatch coefficients, A, B, R, F, a and the areas) is in [doc/offset_sizing.md](doc/offset_sizing.md), the calibration sweep in [doc/cal_sweep.md](doc/cal_sweep.md), the design review with its recorded runs in [doc/design_review.rst](doc/design_review.rst), the crossings in [doc/crossings.md](doc/crossings.md), and the design failures met so far in `doc/notes/`.
+The mirror of the error amplifier is degenerated with res_high_po source resistors, so it carries a third of the offset variance. F = Gm3/gm1 is 0.572 at tt (0.559 at ss, 0.601 at ff) on the amp_op bench with the schematic, and the mirror is drawn at W3L3 = a W1L1 within 0.6%. The pair and mirror kept their gate areas when the tail was halved, so the predicted untrimmed sigma is 0.93 mV and the offset bench gives 0.957 mV over 30 samples on the extracted blocks (row offset_sigma). ffrc adds the spread of Mf's current against its sinks, 2.5 mV at the input at tt (`signoff sim signoff/ffrc.toml ffrc --samples 30`, extracted, with gm1 of the model bench), which the trim removes with the rest. The offset sizing (fitted mismatch coefficients, A, B, R, F, a and the areas) is in [doc/offset_sizing.md](doc/offset_sizing.md), the calibration sweep in [doc/cal_sweep.md](doc/cal_sweep.md), the design review with its recorded runs in [doc/design_review.rst](doc/design_review.rst), the crossings in [doc/crossings.md](doc/crossings.md), and the design failures met so far in `doc/notes/`.
 
-ffrc feeds Mf, a pfet_01v8_hvt from VIN, from the gate of its own diode, and holds that gate with a MIM capacitor Cx above a corner near 600 kHz. Mf reaches O1 through an lvt cascode whose gate is also on the diode's gate, so Mf's output conductance stays off O1. Below the corner the injection is s K Cx (K = 9, Mf to diode), set against the Miller branch's s Cc, and above it gm_f Cx/(Cx + C_gv), set against 1/Rz. The first match is a ratio of capacitors and gives the rejection at 10 kHz. The second is set near 1.1 by Mf's width and tracks over the corners because the diode is fed from the bias block's U_T/R current, which gives about 28 dB at 1 MHz. While CAL is high, Cx hangs on a copy of the diode and Mf's gate follows VIN, so a ramping or rippling supply during calibration stays common to O1 and D1.
+ffrc feeds Mf, a pfet_01v8_hvt from VIN, from the gate of its own diode, and holds that gate with a MIM capacitor Cx above a corner near 600 kHz. Mf reaches O1 through an lvt cascode whose gate is also on the diode's gate, so Mf's output conductance stays off O1. Below the corner the injection is s K Cx (K = 9, Mf to diode), set against the Miller branch's s Cc, and above it gm_f Cx/(Cx + C_gv), set against 1/Rz. The first match is a ratio of capacitors and gives the rejection at 10 kHz. The second is set near 1.1 by Mf's width and tracks over the corners because the diode is fed from the bias block's U_T/R current, which gives 27.4 to 30.2 dB at 1 MHz (psrr, tt, ss and ff, extracted, the sign-off run). While CAL is high, Cx hangs on a copy of the diode and Mf's gate follows VIN, so a ramping or rippling supply during calibration stays common to O1 and D1.
 
-The design misses some budget lines of "Pretrimo architecture" that no row states. The first-stage gain with ffrc on is 37.1 dB at ff against 38 dB (39.5 dB at tt, model bench on the schematic). ffrc's current spread is 2.5 mV at the input at tt against 1 mV, set by the diode's threshold mismatch against Mf. The VOUT error at 2 mA is 0.59% at ff_1v7_hot_high, where the G pull-up's leakage lands at the input (doc/notes/pull-up-leakage-offset.md). The unity-gain frequency at 50 uA, tt is 249 kHz, below the 300 to 330 kHz window, since the scaling held it at the built value. miller takes 20,373 um2 against 20,000 um2 for Cc at half the tail, because the MIM generator's unit pitch is 33 x 32 um for a 30 um plate. The start-up at ss reaches 27.6 us in the worst of 30 mismatch samples (`make crossings`) against the 27 us budget, with 25.8 us on the nominal run. These are written up in the design review and `doc/notes/`.
+The design misses some budget lines of "Pretrimo architecture" that no row states. The first-stage gain with ffrc on is 37.1 dB at ff against 38 dB (39.5 dB at tt, gm1 r1 of the model bench in the sign-off run, extracted). ffrc's current spread is 2.5 mV at the input at tt against 1 mV, set by the diode's threshold mismatch against Mf. The VOUT error at 2 mA is 0.59% at ff_1v7_hot_high (regulator, extracted, `make crossings`), where the G pull-up's leakage lands at the input (doc/notes/pull-up-leakage-offset.md). The unity-gain frequency at 50 uA, tt is 249 kHz (loop, extracted, the sign-off run), below the 300 to 330 kHz window, since the scaling held it at the built value. miller takes 20,373 um2 (`signoff run signoff/miller.toml`) against 20,000 um2 for Cc at half the tail, because the MIM generator's unit pitch is 33 x 32 um for a 30 um plate. The start-up at ss reaches 27.6 us in the worst of 30 mismatch samples (`make crossings`) against the 27 us budget, with 25.8 us on the nominal run (regulator, ss, 1 mA, extracted, the sign-off run). These are written up in the design review and `doc/notes/`.
 
 ## Setup and test
 
@@ -167,7 +167,7 @@ make check
 | `make model-params` | the model bench at tt, copied to `model/tt.params` for the logic bench and the sweep |
 | `make typ` | the regulator (1 mA) and the load step at typical |
 | `make corners CORNER=ss VIN=1.7 TEMP=-40` | the regulator at one corner, with optional supply, temperature and `ILOAD` |
-| `make crossings` | every bench at the crossings of `crossings/pretrimo_crossings.toml`, then the regulator's 30 mismatch samples at ss and ff, the psrr and loop benches' 30 samples at ss, ff, ff_1v7_hot_high and ff_1v95_hot_high, and the psrr bench's 30 samples with FFEN low at ff_1v7_hot_high (outside CI, about 40 minutes on 8 cores) |
+| `make crossings` | every bench at the crossings of `crossings/pretrimo_crossings.toml`, then the regulator's 30 mismatch samples at ss and ff, the psrr and loop benches' 30 samples at ss, ff, ff_1v7_hot_high and ff_1v95_hot_high, with FFEN low as well for the psrr samples (outside CI, about 45 minutes on 8 cores) |
 | `make mismatch-fit` | the pair and resistor mismatch bench and the offset sizing |
 | `make check` | everything above that gates CI, then sign-off |
 

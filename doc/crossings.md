@@ -1,6 +1,6 @@
 # Crossings
 
-The three sign-off corners put the slow process at the lowest supply and coldest temperature and the fast process at the highest supply and hottest temperature, with the passives following the transistors. The crossings below pair the ends the other way round, as the ranges of the specification allow. They are corners of `crossings/pretrimo_crossings.toml`, which includes `signoff/pretrimo.toml`, and `make crossings` runs every bench at each of them with `signoff sim`, then the regulator's 30 mismatch samples at ss and ff, the psrr and loop benches' 30 samples at ss, ff, ff_1v7_hot_high and ff_1v95_hot_high, and the psrr bench's 30 samples with FFEN low at ff_1v7_hot_high.
+The three sign-off corners put the slow process at the lowest supply and coldest temperature and the fast process at the highest supply and hottest temperature, with the passives following the transistors. The crossings below pair the ends the other way round, as the ranges of the specification allow. They are corners of `crossings/pretrimo_crossings.toml`, which includes `signoff/pretrimo.toml`, and `make crossings` runs every bench at each of them with `signoff sim`, then the regulator's 30 mismatch samples at ss and ff, and the psrr and loop benches' 30 samples at ss, ff, ff_1v7_hot_high and ff_1v95_hot_high. The crossings' configuration adds one row of its own, psrr_10k_ffen_low_mismatch, which takes the psrr samples with FFEN low as well.
 
 | Crossing | Process | VIN (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -12,7 +12,7 @@ The three sign-off corners put the slow process at the lowest supply and coldest
 
 ## Results
 
-All figures are from one `make crossings` run of this tree, with the first stage on its 10 uA tail and every leaf block extracted, FFEN high unless stated. It took about 50 minutes on 8 cores, part of it alongside a sign-off run. Every bench ran at every crossing, and no single run was void or stopped at its operating point. Every row holds at every crossing on the nominal runs, including ground_current_corners and psrr_1m, so the rows stated at typical no longer fail there. The run ended with `crossings failed: loop-30@ss psrr-30@ff_1v7_hot_high loop-30@ff_1v7_hot_high psrr-30@ff_1v95_hot_high loop-30@ff_1v95_hot_high psrr-ffen-low-30@ff_1v7_hot_high` for the sample misses listed at the end.
+All figures are from one `make crossings` run of this tree, with the first stage on its 10 uA tail and every leaf block extracted, FFEN high unless stated. It took about 50 minutes on 8 cores, part of it alongside a sign-off run. Every bench ran at every crossing, and no single run was void or stopped at its operating point. Every row holds at every crossing on the nominal runs, including ground_current_corners and psrr_1m, so the rows stated at typical no longer fail there. The run ended with `crossings failed: loop-30@ss psrr-30@ff_1v7_hot_high loop-30@ff_1v7_hot_high psrr-30@ff_1v95_hot_high loop-30@ff_1v95_hot_high psrr-ffen-low-30@ff_1v7_hot_high` for the sample misses listed at the end. In that run the FFEN-low samples were a separate command with `--at ffen=0`, which also judged the rows meant for FFEN high and so failed. The target now takes them from the row psrr_10k_ffen_low_mismatch, and the sampled psrr run at ff_1v7_hot_high was made again that way (`signoff sim crossings/pretrimo_crossings.toml psrr --corner ff_1v7_hot_high --samples 30`): the same 27.1 to 28.1 dB with FFEN low, judged as met, and psrr_1m_mismatch the only row missed.
 
 | Crossing | VOUT error at 50 uA, 1 mA, 2 mA (%) | Start-up at 1 mA (us) | Undershoot / overshoot (mV) | Line step up / down (mV) | PSRR 10 kHz, FFEN high / low (dB) | PSRR 1 MHz (dB) |
 |---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The psrr and loop benches' 30 samples (`signoff sim crossings/pretrimo_crossings
 | ff_1v7_hot_high | 56.9 to 74.4 | 19.0 to 27.7 | 67.8 to 69.6 / 109.0 to 111.1 (28 runs) | 13.3 to 14.1 (28 runs) |
 | ff_1v95_hot_high | 33.3 to 58.7 | 11.8 to 24.1 | 67.7 to 69.3 / 110.3 to 112.8 (28 runs) | 12.5 to 13.5 (28 runs) |
 
-With FFEN low at ff_1v7_hot_high the 30 samples read 27.1 to 28.1 dB at 10 kHz, 1.1 dB over psrr_10k_ffen_low's 26 dB (`--at ffen=0`). That command also judges the rows meant for FFEN high (psrr_10k_ffrc, psrr_1m and the two mismatch rows) at FFEN low, where they cannot hold, which is why it is listed as failed.
+With FFEN low at ff_1v7_hot_high the 30 samples read 27.1 to 28.1 dB at 10 kHz, 1.1 dB over the 26 dB of psrr_10k_ffen_low_mismatch.
 
 The start-up at ss reaches 27.6 us in one sample, over the 27 us budget line of "Pretrimo architecture" and within the row's 30 us, with 25.8 us on the nominal run. The BOOST phase of the budget is not built.
 
