@@ -11,7 +11,7 @@ XM2A O1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10.6 l=5.3 ad=3.07 as=3.07 pd
 XM2B O1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10.6 l=5.3 ad=3.07 as=3.07 pd=21.78 ps=21.78 $ half of M2
 
 * MIRROR
-* W3L3 stays 70 um2 = a W1L1 with W/L halved, which keeps V_TE3 near 0.1 V at 5 uA. The
+* W3L3 stays 70 um2 = a W1L1 with W/L halved, which keeps V_TE3 near 58 mV at 5 uA. The
 * halves share an n-well at VIN.
 XM3A D1 D1 S3 VIN sky130_fd_pr__pfet_01v8 w=50 l=0.7 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ half of M3
 XM3B D1 D1 S3 VIN sky130_fd_pr__pfet_01v8 w=50 l=0.7 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ half of M3
@@ -19,7 +19,7 @@ XM4A O1 D1 S4 VIN sky130_fd_pr__pfet_01v8 w=50 l=0.7 ad=14.5 as=14.5 pd=100.58 p
 XM4B O1 D1 S4 VIN sky130_fd_pr__pfet_01v8 w=50 l=0.7 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ half of M4
 
 * SOURCE DEGENERATION
-* Rs doubles with the halved current, so x = n gm3 Rs stays near 1.1, F near 0.56 and the
+* Rs doubles with the halved current, so x = n gm3 Rs stays near 1.3, F near 0.57 and the
 * drop n I_D Rs unchanged. Four series strips a side, interdigitated with the other side.
 XRS3A VIN S3A VSS sky130_fd_pr__res_high_po w=1.41 l=9.4 $ quarter of Rs3, 9.6 kohm in all
 XRS3B S3A S3B VSS sky130_fd_pr__res_high_po w=1.41 l=9.4 $ quarter of Rs3
