@@ -550,6 +550,11 @@ R32 to R41 are the design review's findings on ffrc as first built and on the pl
      - lesser, every row holds
      - None yet. A standard-threshold or longer pull-up would cut the leakage but must hold the power-up glitch (doc/notes/pull-up-leakage-offset.md).
      - regulator at ff_1v7_hot_high: 0.50% at 1 mA and 0.59% at 2 mA (``make crossings``)
+   * - R49
+     - Gain margin at 2 mA was read with a 600 ohm load only; a 2 mA sink gives 11.71 dB at tt, 11.97 at ff.
+     - gain_margin missed with a sink
+     - Load named.
+     - Scratch loop decks, macro extracted.
 
 f_u at 50 uA and 2 mA against the built design, both extracted, from the loop bench (``signoff sim signoff/pretrimo.toml loop --corner CORNER --at iload=5e-5,2e-3`` on this tree and on the tree before the change, and the same at the crossings with ``crossings/pretrimo_crossings.toml``). The first stage was scaled so that every ratio lies between 1.00 and 1.10.
 

@@ -44,7 +44,7 @@ All figures in the first table come from one `signoff run signoff/pretrimo.toml`
 | calibration_time_mismatch (project row) | at least 12.0 us | 12.62 us | 12.62 us | 0.62 / 0.62 us | regulator, tt, 1 mA, 30 mismatch samples |
 | psrr_10k_ffrc (project row) | at least 33 dB | 47.9 dB | 47.3 dB | 14.9 / 14.3 dB | psrr, ss, 1 mA |
 | psrr_10k_mismatch (project row) | at least 33 dB | 57.6 dB | 49.2 dB | 24.6 / 16.2 dB | psrr, tt, 1 mA, 30 mismatch samples |
-| gain_margin (project row) | at least 12 dB | 13.26 dB | 15.1 dB | 1.26 / 3.1 dB | loop, tt, 2 mA |
+| gain_margin (project row) | at least 12 dB | 13.26 dB (600 ohm load) | 15.1 dB | 1.26 / 3.1 dB | loop, tt, 2 mA; with a constant-current load of 2 mA the row fails (design review, R49) |
 | calibration_ripple (project row) | at most 1 % | 0.354 % | 0.164 % | 0.646 / 0.836 % | regulator, ff, 1 mA, 20 mV at 1 MHz on VIN during calibration |
 | ground_current_ffen_low (project row) | at most 31 uA | 17.53 uA | 27.28 uA | 13.47 / 3.72 uA | regulator, tt, 50 uA, FFEN low |
 | psrr_10k_ffen_low (project row) | at least 26 dB | 28.2 dB | 27.5 dB | 2.2 / 1.5 dB | psrr, ss, 1 mA, FFEN low |
@@ -79,7 +79,7 @@ The two modes differ only in ffrc. Each figure is from the same sign-off run, ex
 | PSRR at 10 kHz, worst corner | 47.9 dB (ss) | 28.2 dB (ss) |
 | PSRR at 1 MHz, worst corner | 27.4 dB (ff) | 2.29 dB (ss) |
 | Phase margin at 50 uA, worst corner | 60.4 deg (ff) | 62.0 deg (ff) |
-| Gain margin at 2 mA, worst corner | 13.26 dB (tt) | 13.18 dB (tt) |
+| Gain margin at 2 mA (600 ohm load), worst corner | 13.26 dB (tt) | 13.18 dB (tt) |
 | VIN 1.7 to 1.95 V and back in 1 us, 1 mA | +6.7 / -17.8 mV | +97.2 / -104.7 mV |
 | Output noise, 10 Hz to 100 kHz | 44.7 uV rms | 22.5 uV rms |
 
@@ -155,7 +155,7 @@ O1 and D1 get the same 34 to 35 fF, three times the estimate. The figures that t
 | psrr_10k, 1 mA | 66.70 / 66.02 dB | 47.88 / 47.87 dB | 60.85 / 60.68 dB |
 | psrr_1m, 1 mA | 28.04 / 28.13 dB | 30.21 / 30.31 dB | 27.43 / 27.61 dB |
 | Phase margin, 50 uA | 65.40 / 65.29 deg | 68.92 / 68.79 deg | 60.39 / 60.26 deg |
-| Gain margin, 2 mA | 13.26 / 13.29 dB | 14.08 / 14.13 dB | 13.91 / 13.93 dB |
+| Gain margin, 2 mA (600 ohm load) | 13.26 / 13.29 dB | 14.08 / 14.13 dB | 13.91 / 13.93 dB |
 | VOUT error, 1 mA | 0.13325 / 0.13325 % | 0.1055 / 0.1055 % | 0.3543 / 0.3543 % |
 | Undershoot, 0.1 to 1 mA | 27.03 / 27.08 mV | 24.85 / 24.90 mV | 27.03 / 27.09 mV |
 

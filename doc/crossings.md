@@ -22,7 +22,7 @@ All figures are from one `make crossings` run of this tree, with the first stage
 | ff_1v95_hot_high | 0.074, 0.484, 0.574 | 21.7 | 31.5 / 38.6 | 8.9 / 23.4 | 47.8 / 27.8 | 21.3 |
 | ss_1v95_hot | 0.384, 0.178, 0.127 | 19.0 | 27.7 / 34.1 | 6.3 / 12.6 | 61.9 / 29.8 | 23.4 |
 
-| Crossing | Phase margin at 50 uA, 2 mA (deg) | Gain margin at 2 mA (dB) | f_u at 50 uA (kHz) | Ground current at 50 uA, FFEN high / low (uA) | Bias current, 1 us and 1 ms ramps (uA) | F | Pair Vds - Vdsat (mV) | A1 without ffrc (dB) |
+| Crossing | Phase margin at 50 uA, 2 mA (deg) | Gain margin at 2 mA in dB (resistor load) | f_u at 50 uA (kHz) | Ground current at 50 uA, FFEN high / low (uA) | Bias current, 1 us and 1 ms ramps (uA) | F | Pair Vds - Vdsat (mV) | A1 without ffrc (dB) |
 |---|---|---|---|---|---|---|---|---|
 | ff_1v7_hot_low | 60.1, 105.7 | 14.3 | 278 | 36.9 / 23.5 | 2.61, 2.61 | 0.603 | 202 | 42.3 |
 | ff_1v7_hot_high | 68.6, 110.2 | 13.6 | 199 | 27.9 / 17.7 | 1.95, 1.95 | 0.554 | 217 | 42.6 |
@@ -45,7 +45,7 @@ The regulator's 30 mismatch samples at 1 mA (`signoff sim signoff/pretrimo.toml 
 
 The psrr and loop benches' 30 samples (`signoff sim crossings/pretrimo_crossings.toml psrr|loop --corner CORNER --samples 30`, the loop with `--at iload=5e-5,2e-3`), FFEN high:
 
-| Corner | PSRR 10 kHz (dB) | PSRR 1 MHz (dB) | Phase margin at 50 uA / 2 mA (deg) | Gain margin at 2 mA (dB) |
+| Corner | PSRR 10 kHz (dB) | PSRR 1 MHz (dB) | Phase margin at 50 uA / 2 mA (deg) | Gain margin at 2 mA in dB (resistor load) |
 |---|---|---|---|---|
 | ss | 45.0 to 50.8 | 20.3 to 33.5 | 67.7 to 70.5 (28 runs) / 106.8 to 109.8 | 13.5 to 14.8 |
 | ff | 58.0 to 61.8 | 21.7 to 32.4 | 59.3 to 61.2 / 105.5 to 106.9 | 13.6 to 14.3 |

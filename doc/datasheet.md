@@ -10,7 +10,7 @@ Pretrimo is a 1.2 V capless linear regulator for an always-on domain on SKY130. 
 | VSS | ground | 0 V | ground and substrate |
 | VREF | input | 1.0 V | reference, taken at FB, so VOUT = 1.2 V. The benches drive it from 1.0 V through 10 kohm |
 | CLK | input | 0 to VIN, 1 MHz | calibration clock, needed from the release of RST_N until CAL falls |
-| RST_N | input | 0 to VIN | low holds the logic in reset with the pass device off. Release it once VIN is above 1.7 V |
+| RST_N | input | 0 to VIN | low holds the logic in reset with the pass device off. Release it as VIN crosses 1.7 V, and no later than 4 us after. The start-up time counts from the crossing, and a later release adds its delay to it |
 | FFEN | input | 0 to VIN, static | high turns ffrc on (every figure below unless stated), low turns it off and saves 10.7 uA at tt. Change it only with RST_N low (section "Modes") |
 | VOUT | output | 1.2 V | regulated output, 50 uA to 2 mA |
 
@@ -31,6 +31,8 @@ The corners of every run below are tt (1.8 V, 27 C, resistors and capacitors typ
 ## Results
 
 Every figure comes from `signoff run signoff/pretrimo.toml` on this tree unless the last column names another run. "Extracted" means that every leaf block (bias, error_amp, trim_dac, cal_switches, latch, miller, pass_device, divider, output_cap and ffrc) is simulated from its drawn layout (capacitance only), joined by the schematic levels above with their estimated wire loads. The worst corner is given, with FFEN high unless the row says otherwise.
+
+The run-state benches (loop, psrr, load_step, line_step, noise and ffen_step) load VOUT with a resistor of 1.2 V divided by the load current.
 
 | Row | Limit | Figure | Bench, corner, netlist |
 |---|---|---|---|
@@ -56,7 +58,7 @@ Every figure comes from `signoff run signoff/pretrimo.toml` on this tree unless 
 | calibration_time_mismatch (project row) | at least 12.0 us | 12.62 us | regulator, tt, 1 mA, 30 mismatch samples, extracted |
 | psrr_10k_ffrc (project row) | at least 33 dB | 47.88 dB | psrr, ss, 1 mA, extracted |
 | psrr_10k_mismatch (project row) | at least 33 dB | 57.55 dB | psrr, tt, 1 mA, 30 mismatch samples, extracted |
-| gain_margin (project row) | at least 12 dB | 13.26 dB | loop, tt, 2 mA, extracted |
+| gain_margin (project row) | at least 12 dB | 13.26 dB (600 ohm load) | loop, tt, 2 mA, extracted |
 | calibration_ripple (project row) | at most 1 % | 0.354 % | regulator, ff, 1 mA, 20 mV at 1 MHz on VIN from the release of RST_N to the fall of CAL, extracted |
 | ground_current_ffen_low (project row) | at most 31 uA | 17.53 uA | regulator, tt, 50 uA, FFEN low, extracted |
 | psrr_10k_ffen_low (project row) | at least 26 dB | 28.17 dB | psrr, ss, 1 mA, FFEN low, extracted |
@@ -82,7 +84,7 @@ ffrc is the only difference between the modes. The figures are from the sign-off
 | PSRR at 10 kHz, tt / ss / ff | 66.7 / 47.9 / 60.8 dB | 29.8 / 28.2 / 31.5 dB | psrr, 1 mA, extracted |
 | PSRR at 1 MHz, tt / ss / ff | 28.0 / 30.2 / 27.4 dB | 2.6 / 2.3 / 2.7 dB | psrr, 1 mA, extracted |
 | Phase margin at 50 uA, tt / ss / ff | 65.4 / 68.9 / 60.4 deg | 65.5 / 68.8 / 62.0 deg | loop, extracted |
-| Gain margin at 2 mA, tt / ss / ff | 13.3 / 14.1 / 13.9 dB | 13.2 / 14.0 / 13.8 dB | loop, extracted |
+| Gain margin at 2 mA (600 ohm load), tt / ss / ff | 13.3 / 14.1 / 13.9 dB | 13.2 / 14.0 / 13.8 dB | loop, extracted |
 | Output noise at 1 / 10 / 100 kHz, tt | 270 / 151 / 119 nV/rtHz | 102 / 72 / 64 nV/rtHz | noise, 1 mA, extracted, `signoff sim signoff/pretrimo.toml noise line_step --corner tt --at ffen=0,1` |
 | Output noise, 10 Hz to 100 kHz, tt | 44.7 uV rms | 22.5 uV rms | the same run |
 | VIN 1.7 to 1.95 V in 1 us, overshoot, tt | 6.7 mV | 97.2 mV | line_step, 1 mA, extracted, the same run |
@@ -172,7 +174,7 @@ The logic holds CAL high from reset. CAL opens the switch between the first stag
 | Item | Figure | Run |
 |---|---|---|
 | Reset to the fall of CAL | 13 cycles, 12.62 us | regulator, tt, 1 mA, extracted (calibration_us) |
-| VIN at 1.7 V to VOUT within 1 % | 20.85 us at tt, 25.83 us at ss | regulator, 1 mA, extracted (startup_us) |
+| VIN at 1.7 V to VOUT within 1 %, RST_N released at the crossing | 20.85 us at tt, 25.83 us at ss | regulator, 1 mA, extracted (startup_us) |
 | Peak VOUT while VIN ramps in reset | 0.135 V | regulator, ff, 50 uA, extracted (power_up_glitch) |
 | VOUT without a clock | 1.1 uV, CAL high, 27.9 uA from VIN (16.2 uA with FFEN low) | regulator, tt, 1 mA, clock held low, extracted |
 
@@ -190,8 +192,10 @@ The logic holds CAL high from reset. CAL opens the switch between the first stag
 | PSRR at 10 kHz | 66.7 dB at tt, 47.9 dB at ss | psrr, 1 mA, extracted |
 | PSRR at 1 MHz | 28.0 dB at tt, 27.4 dB at ff | psrr, 1 mA, extracted |
 | Phase margin, 50 uA / 2 mA | 60.4 / 106.3 deg at ff | loop, extracted |
-| Gain margin at 2 mA | 13.26 dB at tt | loop, extracted |
+| Gain margin at 2 mA, 600 ohm load | 13.26 dB at tt | loop, extracted |
 | Unity-gain frequency at 50 uA | 249 kHz at tt | loop, extracted |
+
+A constant-current load of 2 mA damps the output less, and with it the gain margin at tt and ff is below the 12 dB of the project row gain_margin (design review, R49).
 
 The rejection at 10 kHz comes from ffrc's low-frequency match, K Cx against Cc, a ratio of MIM capacitors. At 1 MHz it comes from the high-frequency match gm_f Rz Cx/(Cx + C_gv), 1.06 to 1.11 over the corners on the ffrc block bench, where the diode is fed from the bias block as in the regulator. The noise bench has no row, so CI does not run it. Its figures (section "Modes") are an estimate from `.noise` in run state with the sparse solver. ngspice has no periodic noise analysis, so the clocked calibration contributes nothing to it, and the loop is linearised at its operating point.
 
